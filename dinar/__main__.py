@@ -1,0 +1,3 @@
+from dinar.cli import main
+
+raise SystemExit(main())
