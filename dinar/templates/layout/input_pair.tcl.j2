@@ -42,7 +42,7 @@ set pad_bottom [expr {$pad_offset - $gate_to_polycont}]
 set pad_top [expr {$diff_top + $gate_to_polycont}]
 set row_width [expr {2 * $column0 + $fingers * $pitch}]
 
-# three rails over the diffusion: tail, dp, dn
+# three rails over the diffusion, each drain beside its own gate rail
 set rail_space 0.3
 set rail_margin 0.25
 set rail_height [expr {($w_finger - 2 * $rail_margin - 2 * $rail_space) / 3.0}]
@@ -80,13 +80,11 @@ foreach net $left_nets {
     dict set trunk_x $net [list [expr {$x - $trunk_width}] $x]
     set x [expr {$x - $trunk_width - $trunk_space}]
 }
-set left_end [expr {$x + $trunk_space}]
 set x [expr {$ring_x1 + $tap + 1.0}]
 foreach net $right_nets {
     dict set trunk_x $net [list $x [expr {$x + $trunk_width}]]
     set x [expr {$x + $trunk_width + $trunk_space}]
 }
-set right_end [expr {$x - $trunk_space}]
 
 for {set r 0} {$r < $rows} {incr r} {
     set y0 [expr {$r * $row_pitch}]
@@ -101,7 +99,7 @@ for {set r 0} {$r < $rows} {incr r} {
     # rails over the diffusion
     set rail_y [dict create]
     set y [expr {$y0 + $diff_bottom + $rail_margin}]
-    foreach net {tail dp dn} {
+    foreach net {dn tail dp} {
         dict set rail_y $net [list $y [expr {$y + $rail_height}]]
         set y [expr {$y + $rail_height + $rail_space}]
     }
@@ -125,7 +123,7 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set k 1} {$k < $fingers} {incr k 2} {lappend sources $k}
     foreach k $sources {
         lassign [dict get $rail_y tail] ya yb
-        via [expr {[column_x $k]}] [expr {($ya + $yb) / 2.0}] $via_size [expr {$yb - $ya}] via1
+        via [column_x $k] [expr {($ya + $yb) / 2.0}] $via_size [expr {$yb - $ya}] via1
     }
 
     # drains and gates unit by unit
@@ -133,6 +131,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set kind [string index $pattern $u]
         set first [expr {2 * $u + 1}]
         set drain [expr {$first + 1}]
+        # the unused pads are widened outwards to the Metal1 minimum area
         set other_pad [expr {$kind eq "A" ? $pad_bottom : $pad_top}]
         set other_shift [expr {$kind eq "A" ? -0.13 : 0.13}]
         foreach k [list $first [expr {$first + 1}]] {
@@ -140,12 +139,10 @@ for {set r 0} {$r < $rows} {incr r} {
         }
         if {$kind eq "A"} {
             set dnet dp
-            set gnet inp
             set pad $pad_top
             set shift 0.1
         } else {
             set dnet dn
-            set gnet inn
             set pad $pad_bottom
             set shift -0.1
         }

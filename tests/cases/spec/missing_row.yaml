@@ -1,0 +1,59 @@
+# Deliberate bad input for the spec loader's tests: the noise_serial row is left out
+kit: ihp-sg13g2
+
+supply:
+  vdd_v: 1.2
+  vdda_v: 1.2
+
+corners:
+  - {name: tt, process: tt, vdd: 1.2, temp: 27}
+  - {name: ss_cold, process: ss, vdd: 1.08, temp: -40, res: wcs, cap: wcs}
+  - {name: ss_hot, process: ss, vdd: 1.08, temp: 125, res: wcs, cap: wcs}
+  - {name: ff_cold, process: ff, vdd: 1.32, temp: -40, res: bcs, cap: bcs}
+  - {name: ff_hot, process: ff, vdd: 1.32, temp: 125, res: bcs, cap: bcs}
+
+rows:
+  - {name: gain, figure: ac.gain_db, min: 22.5, max: 25.5, unit: dB}
+  - {name: gain_serial, figure: ac.gain_serial_db, min: 22.5, max: 25.5, unit: dB}
+  - {name: bandwidth, figure: ac.f3db_mhz, min: 2.0, unit: MHz}
+  - {name: bandwidth_serial, figure: ac.f3db_serial_mhz, min: 2.0, unit: MHz}
+  - {name: noise, figure: noise.vn_in_nv, max: 5.0, unit: nV/rtHz}
+  - {name: serial_drop, figure: noise.serial_drop_db, min: 5.02, max: 7.02, unit: dB}
+  - {name: chain_noise, figure: noise.chain_ratio, max: 1.3, unit: ratio}
+  - {name: chain_noise_serial, figure: noise.chain_ratio_serial, max: 1.3, unit: ratio}
+  - {name: supply, figure: supply.idd_amp_ua, max: 1200.0, unit: uA}
+  - {name: supply_pd, figure: supply.idd_pd_ua, max: 1.0, unit: uA}
+  - {name: startup, figure: startup.t_settle_us, max: 5.0, unit: us}
+  - {name: select_overlap, figure: gray.overlaps, max: 0, unit: count}
+  - {name: noise_stretch, figure: noise.vn_in_nv, max: 3.5, unit: nV/rtHz, stretch: true}
+  - {name: gain_match, figure: ac.gain_delta_db, max: 0.5, unit: dB, stretch: true, samples: 30, statistic: 3sigma}
+  - {name: bias_match, figure: bias.ibias_ua, max: 0.02, unit: ratio, stretch: true, samples: 30, statistic: sigma/mean}
+
+# The 8-cell diode of the papers, with the customary Schottky temperature terms
+detector:
+  is_na: 25.0
+  n: 1.35
+  rs_ohm: 16.0
+  ikf_ua: 80.0
+  bias_ua: 50.0
+  eg_ev: 0.69
+  xti: 2.0
+  noise_nv: 8.2
+  noise_mhz: 1.0
+  noise_temp_c: 27.0
+
+# 2 mm of 5 um Metal3 across four pixels, with four switch drains
+bus:
+  c_pf: 1.0
+  r_ohm: 40.0
+  sections: 4
+
+# Starting sizes, until the sizing tool replaces them
+start:
+  input_pair:
+    w_um: 400.0
+    l_um: 0.5
+    finger_um: 5.0
+    rows: 4
+    id_ua: 400.0
+    vcm_v: 0.55
