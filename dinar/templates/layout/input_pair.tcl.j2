@@ -34,6 +34,9 @@ set column0 [expr {$diff_surround + $contact_size / 2.0}]
 set pad_offset [expr {$gate_to_polycont + $poly_surround + $contact_size / 2.0}]
 set pad_half [expr {($l - 2 * $poly_surround) / 2.0}]
 
+# a pad left without a via is lengthened outwards to the Metal1 minimum area (M1.d)
+set stub_length [expr {max(0.26, ceil((0.09 / (2 * $pad_half) + 0.01) / 0.01) * 0.01)}]
+
 # row geometry, relative to the lower left of each row device
 set row_height [expr {$w_finger + 2 * $pad_offset}]
 set diff_bottom $pad_offset
@@ -60,6 +63,13 @@ set ring_y1 [expr {$rows * $row_pitch - $gap}]
 
 set trunk_width 1.0
 set trunk_space 0.6
+
+proc stub {x y outwards} {
+    global pad_half contact_size stub_length
+    set inner [expr {$y - $outwards * $contact_size / 2.0}]
+    set outer [expr {$inner + $outwards * $stub_length}]
+    rect [expr {$x - $pad_half}] [expr {min($inner, $outer)}] [expr {$x + $pad_half}] [expr {max($inner, $outer)}] metal1
+}
 
 proc column_x {k} {
     global column0 pitch
@@ -131,11 +141,10 @@ for {set r 0} {$r < $rows} {incr r} {
         set kind [string index $pattern $u]
         set first [expr {2 * $u + 1}]
         set drain [expr {$first + 1}]
-        # the unused pads are widened outwards to the Metal1 minimum area
         set other_pad [expr {$kind eq "A" ? $pad_bottom : $pad_top}]
-        set other_shift [expr {$kind eq "A" ? -0.13 : 0.13}]
+        set outwards [expr {$kind eq "A" ? -1 : 1}]
         foreach k [list $first [expr {$first + 1}]] {
-            via [finger_x $k] [expr {$y0 + $other_pad + $other_shift}] [expr {2 * $pad_half}] 0.26 metal1
+            stub [finger_x $k] [expr {$y0 + $other_pad}] $outwards
         }
         if {$kind eq "A"} {
             set dnet dp
@@ -159,7 +168,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set xc [finger_x $k]
         set yp [expr {$y0 + $pad_top}]
         rect [expr {$xc - $pad_half}] [expr {$yp - $contact_size / 2.0}] [expr {$xc + $pad_half}] [expr {$y0 + $row_height + $gap + $tap}] metal1
-        via $xc [expr {$y0 + $pad_bottom - 0.13}] [expr {2 * $pad_half}] 0.26 metal1
+        stub $xc [expr {$y0 + $pad_bottom}] -1
     }
 
     # tap strip above the row
