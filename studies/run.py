@@ -64,7 +64,9 @@ def run(source, name, params):
 
 
 def waveform(folder, dat, column):
-    data = np.loadtxt(folder / dat, skiprows=1)
+    data = np.loadtxt(folder / dat, skiprows=1, ndmin=2)
+    if len(data) < 2 or not np.isfinite(data).all() or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{folder / dat}: not a waveform with rising time and finite values")
     grid = np.arange(data[0, 0], data[-1, 0], GRID)
     return grid, np.interp(grid, data[:, 0], data[:, column])
 
@@ -74,7 +76,7 @@ def fit(t, v, hop=10e-9, cycles=2):
     width = int(round(cycles * PERIOD / GRID))
     step = int(round(hop / GRID))
     centres, levels, amplitudes = [], [], []
-    for start in range(0, len(t) - width, step):
+    for start in range(0, len(t) - width + 1, step):
         tw = t[start:start + width]
         centre = tw.mean()
         basis = np.column_stack([np.ones(width), np.sin(2 * np.pi * tw / PERIOD),
@@ -106,7 +108,7 @@ def release_figures(folder, figures, dc_final=None, end=None):
     centres, levels, amplitudes = fit(t, out)
     dc_final = figures["out_dc_v"] if dc_final is None else dc_final
     amplitude_final = figures["out_ac_v"]
-    dc_wrong = np.abs(levels - dc_final) > 0.01 * dc_final
+    dc_wrong = np.abs(levels - dc_final) > 0.01 * abs(dc_final)
     if amplitude_final > 0:
         amplitude_wrong = np.abs(amplitudes - amplitude_final) > 0.01 * amplitude_final
     else:
