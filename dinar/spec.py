@@ -192,8 +192,8 @@ def load(path, limits=None):
         raise SpecError(f"{path}: can't be read: {error.strerror}") from None
     except yaml.MarkedYAMLError as error:
         mark = error.problem_mark
-        raise SpecError(f"{path}: not valid YAML at line {mark.line + 1}, column {mark.column + 1}: "
-                        f"{error.problem}") from None
+        where = f" at line {mark.line + 1}, column {mark.column + 1}" if mark else ""
+        raise SpecError(f"{path}: not valid YAML{where}: {error.problem}") from None
     except yaml.YAMLError as error:
         raise SpecError(f"{path}: not valid YAML: {error}") from None
     _check(path, data)
