@@ -7,19 +7,29 @@ DINAR = $(PYTHON) -m dinar
 
 CELLS = input_pair
 SOURCES = $(wildcard dinar/*.py dinar/*/*.py) $(wildcard dinar/templates/*/*.j2)
+GMID = build/gmid/index.yaml
 
-.PHONY: all check test signoff clean
+.PHONY: all check test signoff compare gmid clean
 .DELETE_ON_ERROR:
 
-all: build/.installed build/.rendered $(CELLS:%=build/gds/%.gds)
+all: build/.installed build/.rendered build/predictions.csv $(CELLS:%=build/gds/%.gds)
 
 build/.installed: pyproject.toml
 	@mkdir -p build
 	$(PYTHON) -m pip install -q -e '.[test]'
 	@touch $@
 
-build/sizes.yaml: build/.installed specs/readout.yaml signoff/readout.limits.toml $(SOURCES)
+gmid: $(GMID)
+
+# every corner of the spec, one ngspice run per device and length, spread over the cores
+$(GMID): build/.installed specs/readout.yaml signoff/readout.limits.toml dinar/gmid.py dinar/templates/gmid/sweep.sp.j2
+	$(DINAR) gmid
+
+build/sizes.yaml: build/.installed $(GMID) specs/readout.yaml signoff/readout.limits.toml $(SOURCES)
 	$(DINAR) size
+
+build/predictions.csv: build/sizes.yaml
+	$(DINAR) predict
 
 build/.rendered: build/sizes.yaml $(SOURCES)
 	$(DINAR) render
@@ -37,7 +47,11 @@ test: all
 signoff: all
 	signoff run signoff/readout.toml
 
+compare: build/predictions.csv
+	$(DINAR) compare
+
 check: test signoff
+	$(MAKE) compare
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from dinar import layout, render, size, spec
+from dinar import compare, detector, gmid, layout, predict, render, size, spec
 
 
 def _sizes(path):
@@ -12,7 +12,28 @@ def _sizes(path):
 
 def cmd_size(args):
     loaded = spec.load(args.spec, limits=args.limits)
-    size.write(size.size(loaded), Path(args.build) / "sizes.yaml")
+    tables = gmid.load(args.gmid or Path(args.build) / "gmid", loaded.corners)
+    sizes = size.size(loaded, tables)
+    size.write(sizes, Path(args.build) / "sizes.yaml")
+    for line in size.summary(sizes):
+        print(line)
+
+
+def cmd_predict(args):
+    loaded = spec.load(args.spec, limits=args.limits)
+    tables = gmid.load(args.gmid or Path(args.build) / "gmid", loaded.corners)
+    sizes = _sizes(Path(args.build) / "sizes.yaml")
+    predicted = predict.all_corners(sizes, tables, loaded.corners, detector.from_spec(loaded.detector))
+    target = Path(args.build) / "predictions.csv"
+    compare.write_predictions(predict.rows(predicted), target)
+    print(f"dinar predict: wrote {target}")
+
+
+def cmd_compare(args):
+    result = compare.compare(args.predictions, args.values, args.config, args.pending)
+    compare.report(result)
+    compare.write_markdown(result, Path(args.build) / "compare.md")
+    return 1 if result.failed else 0
 
 
 def cmd_render(args):
@@ -20,6 +41,12 @@ def cmd_render(args):
     render.cells(sizes, args.build)
     render.benches(sizes, args.build)
     layout.scripts(sizes, args.build)
+
+
+def cmd_gmid(args):
+    loaded = spec.load(args.spec, limits=args.limits)
+    index = gmid.build(loaded.corners, Path(args.build) / "gmid", jobs=args.jobs)
+    print(f"dinar gmid: wrote {index}")
 
 
 def cmd_guard_ring(args):
@@ -39,10 +66,30 @@ def main(argv=None):
     command = commands.add_parser("size", help="sizes from the spec into build/sizes.yaml")
     command.add_argument("--spec", default="specs/readout.yaml")
     command.add_argument("--limits", default="signoff/readout.limits.toml")
+    command.add_argument("--gmid", default=None, help="folder of the gm/ID tables (default: BUILD/gmid)")
     command.set_defaults(run=cmd_size)
+
+    command = commands.add_parser("predict", help="predicted figures at every corner into build/predictions.csv")
+    command.add_argument("--spec", default="specs/readout.yaml")
+    command.add_argument("--limits", default="signoff/readout.limits.toml")
+    command.add_argument("--gmid", default=None, help="folder of the gm/ID tables (default: BUILD/gmid)")
+    command.set_defaults(run=cmd_predict)
+
+    command = commands.add_parser("compare", help="predictions against the sign-off's simulated figures")
+    command.add_argument("--predictions", default="build/predictions.csv")
+    command.add_argument("--values", default="build/signoff/readout/spec/values.csv")
+    command.add_argument("--config", default="signoff/readout.toml")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=cmd_compare)
 
     command = commands.add_parser("render", help="cell netlists, benches and layout scripts")
     command.set_defaults(run=cmd_render)
+
+    command = commands.add_parser("gmid", help="gm/ID tables of the kit's devices into build/gmid")
+    command.add_argument("--spec", default="specs/readout.yaml")
+    command.add_argument("--limits", default="signoff/readout.limits.toml")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    command.set_defaults(run=cmd_gmid)
 
     command = commands.add_parser("guard-ring", help="the guard-ring rule on a GDS")
     command.add_argument("gds")
@@ -52,7 +99,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (spec.SpecError, size.SizeError) as error:
+    except (spec.SpecError, size.SizeError, gmid.GmidError, predict.PredictError, detector.DetectorError,
+            compare.CompareError) as error:
         print(f"dinar: {error}", file=sys.stderr)
         return 2
 

@@ -35,7 +35,28 @@ INPUT_PAIR = {
     "w_um": "positive", "l_um": "positive", "finger_um": "positive", "rows": "count",
     "id_ua": "positive", "vcm_v": "positive",
 }
-SECTIONS = ("kit", "supply", "corners", "rows", "detector", "bus", "start")
+DESIGN = {
+    "vcm_v": "positive", "iref_ua": "positive", "cload_pf": "positive", "bias_share_ua": "positive",
+    "tail_spread": "positive", "sink_ratio": "count", "headroom_mv": "positive", "pm_margin_deg": "positive",
+    "noise_margin": "positive",
+    "pixel_cap_ff": "positive", "amux_ohm": "positive", "reset_kohm": "positive",
+    "reset_switch_ohm": "positive", "rb_segments": "count", "rb_w_um": "positive",
+}
+BUDGETS = {
+    "gain_db": "positive", "noise_nv": "positive", "supply_ua": "positive", "pm_deg": "positive",
+    "rf_c2_us": "positive", "rf_noise_nv": "positive", "header_leak_ua": "positive",
+}
+START_OTA = {
+    "load_w_um": "positive", "load_l_um": "positive", "stage2_w_um": "positive", "stage2_l_um": "positive",
+    "sink_w_um": "positive", "sink_l_um": "positive", "tail_w_um": "positive", "tail_l_um": "positive",
+    "reference_w_um": "positive", "cc_pf": "positive", "rz_kohm": "positive",
+}
+START_AMP = {
+    "cin_pf": "positive", "c1_pf": "positive", "c2_pf": "positive", "rb_mohm": "positive",
+    "rf_mohm": "positive", "header_w_um": "positive", "header_l_um": "positive",
+}
+START = {"input_pair": INPUT_PAIR, "ota": START_OTA, "amp": START_AMP}
+SECTIONS = ("kit", "supply", "corners", "rows", "detector", "bus", "design", "budgets", "start")
 
 LOCKED_ROW = ("name", "figure", "min", "max", "unit", "stretch", "samples", "statistic")
 LOCKED_CORNER = ("name", "process", "vdd", "temp", "res", "cap")
@@ -54,6 +75,8 @@ class Spec:
     rows: list
     detector: dict
     bus: dict
+    design: dict = field(default_factory=dict)
+    budgets: dict = field(default_factory=dict)
     start: dict = field(default_factory=dict)
 
 
@@ -62,6 +85,9 @@ def _is_number(value):
 
 
 def _value(path, name, value, kind):
+    if kind == "mapping":
+        # checked field by field by the caller
+        return
     if kind == "text":
         good = isinstance(value, str) and value.strip() != ""
     elif kind == "flag":
@@ -117,6 +143,8 @@ def _check(path, data):
     _list(path, "rows", data["rows"], ROW, ROW_OPTIONAL)
     _mapping(path, "detector", data["detector"], DETECTOR)
     _mapping(path, "bus", data["bus"], BUS)
+    _mapping(path, "design", data["design"], DESIGN)
+    _mapping(path, "budgets", data["budgets"], BUDGETS)
 
     for index, row in enumerate(data["rows"]):
         if "min" not in row and "max" not in row:
@@ -124,13 +152,12 @@ def _check(path, data):
         if "min" in row and "max" in row and row["min"] > row["max"]:
             raise SpecError(f"{path}: rows[{index}].min: {row['min']!r} is above max {row['max']!r}")
 
-    # Only the input pair is checked here, so other cells can add their starting sizes freely
     start = data["start"]
     if not isinstance(start, dict):
         raise SpecError(f"{path}: start: must be a mapping")
-    if "input_pair" not in start:
-        raise SpecError(f"{path}: start.input_pair: missing")
-    _mapping(path, "start.input_pair", start["input_pair"], INPUT_PAIR)
+    _mapping(path, "start", start, {cell: "mapping" for cell in START})
+    for cell, fields in START.items():
+        _mapping(path, f"start.{cell}", start[cell], fields)
 
 
 def _read_limits(limits):
@@ -206,4 +233,5 @@ def load(path, limits=None):
         _match(path, limits, "rows", data["rows"], locked["spec"], LOCKED_ROW)
 
     return Spec(path=path, kit=data["kit"], supply=data["supply"], corners=data["corners"],
-                rows=data["rows"], detector=data["detector"], bus=data["bus"], start=data["start"])
+                rows=data["rows"], detector=data["detector"], bus=data["bus"], design=data["design"],
+                budgets=data["budgets"], start=data["start"])

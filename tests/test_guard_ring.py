@@ -3,11 +3,13 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+import yaml
 
 from dinar.checks import guard_ring
 from dinar.checks.guard_ring import ACTIV, CONT, CONTACT_GAP_UM, METAL1, PSD
 
 BUILT = Path(__file__).resolve().parents[1] / "build" / "gds" / "input_pair.gds"
+SIZES = Path(__file__).resolve().parents[1] / "build" / "sizes.yaml"
 METAL1_PIN = (8, 2)
 RING_LAYERS = [ACTIV, PSD, CONT, METAL1, METAL1_PIN]
 CUT_UM = 0.22
@@ -17,6 +19,12 @@ CUT_UM = 0.22
 def built():
     assert BUILT.is_file(), f"{BUILT} is missing, run make first"
     return BUILT
+
+
+def drawn_gates():
+    """Gates of the pair and its dummies, and its rows, as dinar size drew it."""
+    pair = yaml.safe_load(SIZES.read_text())["input_pair"]
+    return 2 * pair["fingers"] + pair["dummy_fingers"], pair["rows"]
 
 
 def load(path):
@@ -81,7 +89,10 @@ def test_gap_through_all_layers_fails(built, tmp_path):
     erase(layout, top, RING_LAYERS, right_side_cut(layout, top, CUT_UM))
     result = guard_ring.check(save(layout, tmp_path / "gap.gds"))
     assert not result.passed
-    assert any("42 of 168 gates with no closed p-tap ring" in line for line in result.messages)
+    # the cut opens the ring beside one row of the pair
+    gates, rows = drawn_gates()
+    expected = f"{gates // rows} of {gates} gates with no closed p-tap ring"
+    assert any(expected in line for line in result.messages), result.messages
 
 
 @pytest.mark.parametrize("layers, reason", [
@@ -115,7 +126,8 @@ def test_no_ring_fails(built, tmp_path):
     erase(layout, top, RING_LAYERS, tap(layout, top))
     result = guard_ring.check(save(layout, tmp_path / "bare.gds"))
     assert not result.passed
-    assert any("168 of 168 gates with no closed p-tap ring" in line for line in result.messages)
+    gates, _ = drawn_gates()
+    assert any(f"{gates} of {gates} gates with no closed p-tap ring" in line for line in result.messages)
 
 
 def test_vss_label_missing_fails(built, tmp_path):

@@ -250,7 +250,7 @@ def test_wrong_start_field_fails(tmp_path, key, value, fragment):
 
 def test_missing_input_pair_fails(tmp_path):
     data = yaml.safe_load(SPEC.read_text())
-    data["start"] = {"bias": {"id_ua": 50.0}}
+    del data["start"]["input_pair"]
     fails(write(tmp_path, data), "start.input_pair: missing", limits=None)
 
 
@@ -260,11 +260,6 @@ def run_size(tmp_path, spec_path, limits=LIMITS):
     build = tmp_path / "build"
     code = cli.main(["--build", str(build), "size", "--spec", str(spec_path), "--limits", str(limits)])
     return code, build / "sizes.yaml"
-
-
-def test_size_writes_sizes_for_the_real_spec(tmp_path):
-    code, sizes = run_size(tmp_path, SPEC)
-    assert code == 0 and sizes.is_file()
 
 
 @pytest.mark.parametrize("name", ["garbled.yaml", "noise_above.yaml", "nokit.yaml", "negative_bus.yaml"])

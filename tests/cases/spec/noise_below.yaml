@@ -49,12 +49,60 @@ bus:
   r_ohm: 40.0
   sections: 4
 
-# Starting sizes, until the sizing tool replaces them
+# Choices that the sizing keeps
+design:
+  vcm_v: 0.575
+  iref_ua: 10.0
+  cload_pf: 2.0
+  bias_share_ua: 20.0
+  tail_spread: 0.08
+  sink_ratio: 8
+  headroom_mv: 50.0
+  pm_margin_deg: 10.0
+  noise_margin: 0.05
+  pixel_cap_ff: 300.0
+  amux_ohm: 40.0
+  reset_kohm: 12.0
+  reset_switch_ohm: 500.0
+  rb_segments: 8
+  rb_w_um: 0.5
+
+# Budgets of the readout architecture, each for the worst corner
+budgets:
+  gain_db: 24.0
+  noise_nv: 4.3
+  supply_ua: 950.0
+  pm_deg: 45.0
+  rf_c2_us: 0.9
+  rf_noise_nv: 1.0
+  header_leak_ua: 0.5
+
+# The channel study's sizes, which the sizing must reach or beat
 start:
   input_pair:
-    w_um: 400.0
+    w_um: 800.0
     l_um: 0.5
     finger_um: 5.0
     rows: 4
-    id_ua: 400.0
-    vcm_v: 0.55
+    id_ua: 390.0
+    vcm_v: 0.575
+  ota:
+    load_w_um: 320.0
+    load_l_um: 1.0
+    stage2_w_um: 80.0
+    stage2_l_um: 1.0
+    sink_w_um: 40.0
+    sink_l_um: 1.0
+    tail_w_um: 390.0
+    tail_l_um: 1.0
+    reference_w_um: 5.0
+    cc_pf: 5.0
+    rz_kohm: 3.0
+  amp:
+    cin_pf: 15.0
+    c1_pf: 42.2
+    c2_pf: 2.5
+    rb_mohm: 3.2
+    rf_mohm: 0.36
+    header_w_um: 250.0
+    header_l_um: 0.5
