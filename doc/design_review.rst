@@ -28,7 +28,7 @@ The figures for second review cases 1 to 3 come from two behavioural studies, bo
      - The plain rj = n kT/(q I) leaves out the knee current that ngspice applies. It gives 698 Ohm at 27 C where the testbench diode shows 955 Ohm (2.7 dB), so every prediction that uses rj misses the 1 dB rule. A KF fitted with the plain value also makes the testbench diode noisier (11.2 nV/rtHz), which flatters the chain ratio.
      - serious
      - dinar.detector computes rj with the knee term (742, 955 and 1212 Ohm at -40, 27 and 125 C) and fits KF to a .noise run of the diode. The plain value is kept only for the comparison with the papers.
-     - The unit test of dinar.detector against ngspice .op and .noise at three temperatures. Not built yet (``dinar:detector``).
+     - ``tests/test_detector.py`` holds dinar.detector's bus level, rj and noise against ngspice .op, .ac and .noise at -40, 27 and 125 C and at 10, 50 and 150 uA within 1e-4, and rj at 27 C against a hand calculation (954.9 Ohm). It gives 10.40 nV/rtHz at 125 C, where the plan has 10.2.
    * - 4
      - Gray addressing alone does not keep two select lines apart, because the one changing bit drops the old line and raises the new one from the same edge. Every step then counts as an overlap, at least 18 against a limit of 0. A plain gap between the lines lifts the bus by up to 0.25 V, because no diode takes the row current during the gap.
      - serious
@@ -48,12 +48,12 @@ The figures for second review cases 1 to 3 come from two behavioural studies, bo
      - A pair cut to a quarter of its width at the same current moves toward strong inversion, so gm falls only to about 0.7 times. The noise at ss_hot (4.0 to 4.9 nV/rtHz) may then stay under 5.0 unless flicker noise dominates.
      - major
      - None to the design, for the reason given for finding 6, with the same prediction and listing.
-     - The fault run and the prediction table. The planted fault is not built yet (``dinar:faults:input_pair_quarter``).
+     - dinar predicts 5.12 nV/rtHz at ss_hot and ff_hot with the pair cut to a quarter, against the 5.0 limit and 3.95 and 4.08 nV/rtHz clean, and the channel study gives 5.15 and 5.13 nV/rtHz (row readout description, Planted fault input_pair_quarter). The fault is caught by about 2.5%. The fault run itself is not built yet (``dinar:faults:input_pair_quarter``).
    * - 8
      - During reset the negative gate is tied to the output, so the feedback factor is 1 while the OTA is compensated for about 1/17. With a 500 Ohm switch the phase margin is about 7 degrees, the wake can ring, and the release holds the ringing on C1 and C2.
      - major
      - The rstn switch is resistive and puts a pole near 0.3 MHz in the follower's feedback. That is 30 kOhm with the first network and about 12 kOhm with the scaled one.
-     - The ac testbench prints pm_deg and pm_rst_deg at every corner, held at 45 degrees by the project's own row. Not built yet (``dinar:phase_margin``).
+     - dinar predicts 70 to 83 degrees in operation and 62 to 72 degrees during reset with the 12 kOhm path, and the channel study measures 69 to 84 and 61 to 72 degrees (row readout description, Sizing). The ac testbench that prints pm_deg and pm_rst_deg at every corner, held at 45 degrees by the project's own rows, is not built yet (``dinar:phase_margin``).
    * - 9
      - A vcm line fed from a 10 uA branch cannot charge the four Cin (about 10 pC) within rstp, so a vcm error is held at the release as well.
      - major

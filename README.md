@@ -4,15 +4,15 @@ dinar sizes, draws and characterises the readout of forward-biased Schottky-diod
 
 ## Getting started
 
-On a fresh machine two commands do all the set-up. The first runs the main job, which installs the Python package and builds every view into build/ (sizes, cell netlists, benches, Magic scripts and GDS):
+On a fresh machine two commands do all the set-up. The first runs the main job, which installs the Python package and builds everything into build/ (the gm/ID tables, the sizes with their predicted figures, cell netlists, benches, Magic scripts and GDS):
 
     make
 
-The second runs the unit tests and then the whole sign-off:
+The second runs the unit tests, then the whole sign-off, and then holds dinar's predictions against the figures that the sign-off simulated:
 
     make check
 
-Only the last line of the sign-off decides. `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and anything else is a failure.
+Only the last line of the sign-off decides. `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and anything else is a failure. `dinar compare` runs after it and fails `make check` on a prediction more than 1 dB from the simulated figure that signoff/pending does not list.
 
 ## Tools
 
@@ -32,20 +32,25 @@ The kit is IHP SG13G2, found under `$PDK_ROOT` (default /opt/pdk).
 
 | Path | Contents |
 |---|---|
-| specs/readout.yaml | the specification table, the detector model, the bus estimate and the starting sizes |
+| specs/readout.yaml | the specification table, the detector model, the bus estimate, the design choices and budgets, and the channel study's sizes that the sizing starts from |
 | dinar/ | the tool, with its Jinja2 templates for netlists, benches and Magic scripts |
 | signoff/readout.toml | the sign-off configuration, including the locked limits |
 | signoff/readout.limits.toml | the specification's limits, a locked copy that is never edited |
 | signoff/pending | every open item, each under its own key with its reason |
 | doc/ | the design description and the review table |
-| studies/ | short behavioural simulations behind decisions in the review table |
+| studies/ | short simulations behind decisions in the review table, and the transistor-level channel study that checks dinar's amplifier model |
 | tests/ | unit tests, with their inputs in tests/cases |
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `dinar size` | reads specs/readout.yaml, checks it against the locked limits, and writes build/sizes.yaml |
+| `make gmid` (`dinar gmid`) | sweeps the kit's devices at every corner into the gm/ID tables in build/gmid, one ngspice run per device, corner and length, spread over the cores |
+| `dinar size` | reads specs/readout.yaml, checks it against the locked limits, sizes the amplifier from the gm/ID tables, and writes build/sizes.yaml with the predicted figures at every corner |
+| `dinar predict` | writes the predicted figures to build/predictions.csv |
 | `dinar render` | writes build/cells, build/benches and build/layout from the sizes |
+| `dinar compare` | holds build/predictions.csv against the sign-off's spec/values.csv and fails on a miss beyond 1 dB that signoff/pending does not list |
+| `python3 studies/channel.py` | the channel study: the sized amplifier from the kit's devices in ngspice at every corner, beside dinar's predictions |
 | `dinar guard-ring GDS` | the guard-ring rule on the input pair |
 | `make signoff` | `signoff run signoff/readout.toml` on what was built |
+| `make compare` | `dinar compare` after the sign-off |
