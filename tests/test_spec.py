@@ -217,6 +217,11 @@ def test_unknown_section_fails(tmp_path):
     ("bus", None, "sections", 0, "bus.sections: 0 is not a positive whole number"),
     ("supply", None, "vdda_v", DELETE, "supply.vdda_v: missing"),
     ("supply", None, "vdd_v", -1.2, "supply.vdd_v: -1.2 is not a positive number"),
+    ("design", None, "vcm_v", -0.575, "design.vcm_v: -0.575 is not a positive number"),
+    ("design", None, "rb_segments", 8.5, "design.rb_segments: 8.5 is not a positive whole number"),
+    ("design", None, "headroom", 50.0, "design.headroom: unknown field"),
+    ("budgets", None, "noise_nv", DELETE, "budgets.noise_nv: missing"),
+    ("budgets", None, "pm_deg", "45", "budgets.pm_deg: '45' is not a positive number"),
 ])
 def test_wrong_field_fails(tmp_path, section, index, key, value, fragment):
     fails(edited(tmp_path, section, index, key, value), fragment, limits=None)
@@ -246,6 +251,27 @@ def test_wrong_start_field_fails(tmp_path, key, value, fragment):
     else:
         data["start"]["input_pair"][key] = value
     fails(write(tmp_path, data), fragment, limits=None)
+
+
+@pytest.mark.parametrize("cell, key, value, fragment", [
+    ("ota", "cc_pf", 0.0, "start.ota.cc_pf: 0.0 is not a positive number"),
+    ("ota", "load_w_um", DELETE, "start.ota.load_w_um: missing"),
+    ("amp", "rb_mohm", "3.2M", "start.amp.rb_mohm: '3.2M' is not a positive number"),
+    ("amp", "rx_kohm", 5.0, "start.amp.rx_kohm: unknown field"),
+])
+def test_wrong_start_size_fails(tmp_path, cell, key, value, fragment):
+    data = yaml.safe_load(SPEC.read_text())
+    if value is DELETE:
+        del data["start"][cell][key]
+    else:
+        data["start"][cell][key] = value
+    fails(write(tmp_path, data), fragment, limits=None)
+
+
+def test_unknown_start_cell_fails(tmp_path):
+    data = yaml.safe_load(SPEC.read_text())
+    data["start"]["bias"] = {"id_ua": 50.0}
+    fails(write(tmp_path, data), "start.bias: unknown field", limits=None)
 
 
 def test_missing_input_pair_fails(tmp_path):
