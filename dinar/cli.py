@@ -30,10 +30,8 @@ def cmd_predict(args):
 
 
 def cmd_compare(args):
-    result = compare.compare(args.predictions, args.values, args.config, args.pending)
-    compare.report(result)
-    compare.write_markdown(result, Path(args.build) / "compare.md")
-    return 1 if result.failed else 0
+    return compare.run(args.predictions, args.values, args.config, args.pending,
+                       markdown=Path(args.build) / "compare.md")
 
 
 def cmd_render(args):

@@ -410,7 +410,9 @@ def write_markdown(result, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(predictions_path, values_path, config_path, pending_path, out=None, root=None):
+def run(predictions_path, values_path, config_path, pending_path, out=None, root=None, markdown=None):
     result = compare(predictions_path, values_path, config_path, pending_path, root=root)
     report(result, out)
+    if markdown is not None:
+        write_markdown(result, markdown)
     return 1 if result.failed else 0

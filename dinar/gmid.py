@@ -3,14 +3,13 @@
 import csv
 import math
 import os
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import yaml
 
+from dinar import ngspice
 from dinar.render import render
 
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
@@ -40,8 +39,6 @@ UNITS = {
 }
 # interpolated on a log scale
 LOGARITHMIC = ("id_w", "ft_ghz", "sth_w", "sfl_w", "gm_gds", "cgg_w", "ron_w")
-
-SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 class GmidError(Exception):
@@ -83,25 +80,12 @@ def deck(folder, device, corner, l_um):
     )
 
 
-def environment():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
-
 def simulate(folder):
     """One ngspice run in its own folder; the log is kept beside the deck."""
-    env = environment()
-    shutil.copy(Path(env["PDK_ROOT"]) / SPICEINIT, Path(folder) / ".spiceinit")
-    with open(Path(folder) / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (Path(folder) / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise GmidError(f"{folder}/run.log: ngspice exited with {result.returncode}")
-    for line in text.splitlines():
-        if line.lower().lstrip().startswith("error"):
-            raise GmidError(f"{folder}/run.log: {line.strip()}")
-    return text
+    try:
+        return ngspice.run(folder)
+    except ngspice.NgspiceError as error:
+        raise GmidError(str(error).splitlines()[0]) from None
 
 
 def _number(text, where):

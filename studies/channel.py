@@ -5,8 +5,6 @@ import copy
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +12,8 @@ from pathlib import Path
 
 import jinja2
 import yaml
+
+from dinar import kit, ngspice, size
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -25,7 +25,6 @@ DECK = "channel.sp"
 LOG = "run.log"
 START = "start"
 NODES = "nodes.txt"
-KIT = "ihp-sg13g2"
 
 BUS_V = 0.3
 F_SIGNAL = 1e6
@@ -36,13 +35,13 @@ POINTS_PER_DECADE = 100
 # The gm/ID tables are swept at 5 um fingers and the reference is one 5 um finger. At tt a 10 um
 # finger carries 25% more current per um than a 5 um one at the same bias, so every device is
 # drawn at the reference's finger width unless --finger-um says otherwise.
-FINGER_UM = 5.0
+FINGER_UM = size.FINGER_UM
 FINGER_MOST_UM = 10.0
-CMIM_AREA_FF = 1.5
-CMIM_EDGE_FF = 0.040
+CMIM_AREA_FF = kit.CMIM_AREA_FF["typ"]
+CMIM_EDGE_FF = kit.CMIM_EDGE_FF
 CMIM_SIDE_UM = 70.0
 # An rppd strip measures as rsh (l / (w + 12 nm)) + 140 Ohm in a typical operating point
-RPPD_SHEET = 260.0
+RPPD_SHEET = kit.RPPD_SHEET["typ"]
 RPPD_WIDEN_UM = 0.012
 RPPD_CONTACTS_OHM = 140.0
 RPPD_W_UM = 0.5
@@ -274,33 +273,16 @@ def render(deck_values, folder):
 
 # Runs
 
-def environment():
-    return dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def ngspice(folder):
+def run_deck(folder):
     """The log of one ngspice run of the deck in folder."""
-    spiceinit = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StudyError(f"{folder}: no {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
     try:
-        with open(folder / LOG, "w") as log:
-            finished = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                      env=environment())
-    except OSError as error:
-        raise StudyError(f"{folder}: {error}") from None
-    if finished.returncode:
-        raise StudyError(f"{folder}: ngspice exited with {finished.returncode}")
-    return (folder / LOG).read_text(errors="replace")
+        return ngspice.run(folder, DECK, LOG)
+    except (OSError, ngspice.NgspiceError) as error:
+        raise StudyError(str(error).splitlines()[0]) from None
 
 
 def run(folder):
-    return parse(ngspice(folder), folder)
+    return parse(run_deck(folder), folder)
 
 
 def nodesets(path, gain=BIAS_GAIN):
@@ -343,7 +325,7 @@ def study(deck_values, folder):
     if deck_values["bias"] == "tail":
         start = folder / START
         render(dict(deck_values, bias="diode", bias_title=BIAS["diode"], start_only=True), start)
-        ngspice(start)
+        run_deck(start)
         deck_values = dict(deck_values, nodesets=nodesets(start / NODES))
     render(deck_values, folder)
     found = run(folder)

@@ -1,13 +1,11 @@
 import math
-import os
 import re
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from dinar import detector, spec
+from dinar import detector, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "readout.yaml"
@@ -61,18 +59,12 @@ def figures(text):
 def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("detector")
     detector.write(DIODE, folder / "detector.spice")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     results = {}
     for temp_c in TEMPS:
         for current_a in BIASES:
             name = f"t{temp_c:g}_i{current_a * 1e6:g}"
             (folder / f"{name}.sp").write_text(deck(current_a, temp_c))
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                 capture_output=True, text=True, timeout=60)
-            output = run.stdout + run.stderr
-            assert run.returncode == 0, output[-2000:]
-            assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
-            results[temp_c, current_a] = figures(output)
+            results[temp_c, current_a] = figures(ngspice.run(folder, f"{name}.sp", f"{name}.log"))
     return results
 
 

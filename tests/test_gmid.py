@@ -1,22 +1,18 @@
 import csv
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 import yaml
 
-from dinar import gmid
+from dinar import gmid, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "gmid"
 CASES = ROOT / "tests" / "cases" / "gmid"
 LOG = CASES / "sweep_50mv.txt"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # Each table is swept on a 10 um device in 2 fingers beside a twin of 20 um in
 # 4 fingers. The direct runs use 40 um in 8 fingers of the same 5 um, which the
@@ -232,14 +228,7 @@ def printed(text):
 
 def simulate(folder, text):
     (folder / "deck.sp").write_text(text)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.I | re.M), output[-2000:]
-    return printed(output)
+    return printed(ngspice.run(folder))
 
 
 @pytest.fixture(scope="module")

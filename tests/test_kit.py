@@ -1,14 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from dinar import kit
+from dinar import kit, ngspice
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 SS_HOT = {"name": "ss_hot", "temp": 125, "res": "wcs", "cap": "wcs"}
 FF_COLD = {"name": "ff_cold", "temp": -40, "res": "bcs", "cap": "bcs"}
@@ -56,9 +51,6 @@ def test_rppd_scale_against_ngspice(tmp_path):
         ".endc",
         ".end",
     ]) + "\n")
-    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout[-2000:]
-    cold, hot = [float(v) for v in re.findall(r"^v\(a\) = (\S+)", run.stdout, re.MULTILINE)]
+    output = ngspice.run(tmp_path)
+    cold, hot = [float(v) for v in re.findall(r"^v\(a\) = (\S+)", output, re.MULTILINE)]
     assert hot / cold == pytest.approx(kit.rppd_scale(SS_HOT) / 1.1, rel=1e-3)

@@ -1,21 +1,16 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 import yaml
 
-from dinar import render
+from dinar import ngspice, render
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "build" / "sizes.yaml"
 CELL = ROOT / "build" / "cells" / "input_pair.spice"
 CASES = ROOT / "tests" / "cases" / "pair_bench"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 NAMES = ("id_p_ua", "id_n_ua", "gm_p_ms", "gm_n_ms", "vn_pair_nv")
 TOLERANCE = 0.25
 
@@ -104,15 +99,7 @@ def printed(pair, tmp_path_factory):
         f".include {CELL}",
     ]
     (folder / "deck.sp").write_text("\n".join(header) + "\n" + body)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
-    return figures(output)
+    return figures(ngspice.run(folder))
 
 
 def test_tail_splits_evenly(printed, pair):
