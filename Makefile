@@ -5,8 +5,10 @@ export PDK = ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DINAR = $(PYTHON) -m dinar
 
-CELLS = input_pair
-SOURCES = $(wildcard dinar/*.py dinar/*/*.py) $(wildcard dinar/templates/*/*.j2)
+# the cells with a layout, in build order, as dinar/cells lists them
+CELLS := $(shell $(DINAR) cells --drawn)
+SOURCES = $(wildcard dinar/*.py dinar/*/*.py dinar/cells/*/*.py dinar/cells/*.tcl) \
+    $(wildcard dinar/templates/*/*.j2 dinar/cells/*/*.j2 dinar/cells/*/benches/*.j2)
 GMID = build/gmid/index.yaml
 
 .PHONY: all check test signoff compare gmid clean
@@ -34,6 +36,12 @@ build/predictions.csv: build/sizes.yaml
 build/.rendered: build/sizes.yaml $(SOURCES)
 	$(DINAR) render
 	@touch $@
+
+build/cells.mk: dinar/cells/__init__.py
+	@mkdir -p build
+	$(DINAR) cells --make > $@
+
+-include build/cells.mk
 
 build/gds/%.gds: build/.rendered
 	@mkdir -p build/gds

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from dinar import compare, detector, gmid, layout, predict, render, size, spec
+from dinar import cells, compare, detector, gmid, predict, render, size, spec
 
 
 def _sizes(path):
@@ -36,9 +36,14 @@ def cmd_compare(args):
 
 def cmd_render(args):
     sizes = _sizes(Path(args.build) / "sizes.yaml")
-    render.cells(sizes, args.build)
-    render.benches(sizes, args.build)
-    layout.scripts(sizes, args.build)
+    render.everything(sizes, args.build, args.cells or None)
+
+
+def cmd_cells(args):
+    if args.make:
+        print("\n".join(["# written by dinar cells --make"] + cells.make_rules()))
+        return
+    print(" ".join(cells.drawn() if args.drawn else cells.CELLS))
 
 
 def cmd_gmid(args):
@@ -81,7 +86,13 @@ def main(argv=None):
     command.set_defaults(run=cmd_compare)
 
     command = commands.add_parser("render", help="cell netlists, benches and layout scripts")
+    command.add_argument("cells", nargs="*", help="only these cells")
     command.set_defaults(run=cmd_render)
+
+    command = commands.add_parser("cells", help="the cells in build order")
+    command.add_argument("--drawn", action="store_true", help="only those with a layout")
+    command.add_argument("--make", action="store_true", help="make rules that draw subcells first")
+    command.set_defaults(run=cmd_cells)
 
     command = commands.add_parser("gmid", help="gm/ID tables of the kit's devices into build/gmid")
     command.add_argument("--spec", default="specs/readout.yaml")
@@ -98,7 +109,7 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (spec.SpecError, size.SizeError, gmid.GmidError, predict.PredictError, detector.DetectorError,
-            compare.CompareError) as error:
+            compare.CompareError, cells.CellError) as error:
         print(f"dinar: {error}", file=sys.stderr)
         return 2
 

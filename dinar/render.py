@@ -1,13 +1,16 @@
+import shutil
 from pathlib import Path
 
 import jinja2
+
+from dinar import cells as cell_list
 
 TEMPLATES = Path(__file__).parent / "templates"
 
 
 def environment():
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+        loader=jinja2.FileSystemLoader([TEMPLATES, cell_list.FOLDER]),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
@@ -23,15 +26,27 @@ def render(template, target, **values):
     return target
 
 
-def cells(sizes, build):
-    build = Path(build)
-    return [render("cells/input_pair.spice.j2", build / "cells" / "input_pair.spice", pair=sizes["input_pair"])]
+def _name(template):
+    return Path(template).name.removesuffix(".j2")
 
 
-def benches(sizes, build):
+def cell(name, sizes, build):
+    """Netlist, layout script and testbenches of one cell, from build/sizes.yaml."""
     build = Path(build)
+    netlist, layout, benches = cell_list.templates(name)
+    written = [render(netlist, build / "cells" / f"{name}.spice", sizes=sizes)]
+    if layout is not None:
+        helpers = build / "layout" / cell_list.MAGIC_HELPERS
+        helpers.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(cell_list.FOLDER / cell_list.MAGIC_HELPERS, helpers)
+        written.append(render(layout, build / "layout" / f"{name}.tcl", sizes=sizes))
+    for bench in benches:
+        written.append(render(bench, build / "benches" / _name(bench), sizes=sizes))
+    return written
+
+
+def everything(sizes, build, names=None):
     written = []
-    for template in sorted((TEMPLATES / "benches").glob("*.sp.j2")):
-        name = template.name.removesuffix(".j2")
-        written.append(render(f"benches/{template.name}", build / "benches" / name, pair=sizes["input_pair"]))
+    for name in names or cell_list.CELLS:
+        written += cell(name, sizes, build)
     return written

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dinar import layout, size
+from dinar import render, size
 from dinar.checks import guard_ring
 
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
@@ -13,7 +13,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/m
 
 def draw(tmp_path, start):
     pair = size.input_pair(start)
-    script = layout.scripts({"input_pair": pair}, tmp_path)[0]
+    script = render.cell("input_pair", {"input_pair": pair}, tmp_path)[1]
     (tmp_path / "gds").mkdir()
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
                          cwd=script.parent, capture_output=True, text=True, timeout=300)

@@ -87,7 +87,7 @@ def pair():
 @pytest.fixture(scope="module")
 def printed(pair, tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair_bench")
-    bench = render.render("benches/input_pair.sp.j2", folder / "bench.sp", pair=pair)
+    bench = render.render("input_pair/benches/input_pair.sp.j2", folder / "bench.sp", sizes={"input_pair": pair})
     title, body = bench.read_text().split("\n", 1)
 
     # models, temperature and supply, as signoff gives them at tt

@@ -55,16 +55,15 @@ def test_bad_pair(change, words):
 
 def test_rendered_netlist(tmp_path):
     sizes = {"input_pair": size.input_pair(START)}
-    netlist = render.cells(sizes, tmp_path)[0].read_text()
+    netlist = render.cell("input_pair", sizes, tmp_path)[0].read_text()
     assert ".subckt input_pair inp inn dp dn tail vss" in netlist
     assert netlist.count("sg13_lv_nmos w=400u l=0.5u ng=80") == 2
     assert "xdummy tail vss tail vss sg13_lv_nmos w=40u l=0.5u ng=8" in netlist
 
 
 def test_rendered_layout_script(tmp_path):
-    from dinar import layout
     sizes = {"input_pair": size.input_pair(START)}
-    script = layout.scripts(sizes, tmp_path)[0].read_text()
+    script = render.cell("input_pair", sizes, tmp_path)[1].read_text()
     assert "set patterns {ABBAABBAABBAABBAABBA BAABBAABBAABBAABBAAB" in script
     assert "set units_per_row 20" in script
 

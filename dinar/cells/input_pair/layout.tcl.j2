@@ -1,4 +1,5 @@
 # input_pair, written by dinar from build/sizes.yaml: run in build/layout
+{% set pair = sizes.input_pair %}
 set cell input_pair
 set w_finger {{ "%g" | format(pair.finger_um) }}
 set l {{ "%g" | format(pair.l_um) }}
@@ -10,15 +11,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) $cell
 load $cell
-
-proc rect {x0 y0 x1 y1 layer} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc via {x y wx wy layer} {
-    rect [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] [expr {$x + $wx / 2.0}] [expr {$y + $wy / 2.0}] $layer
-}
+source magic.tcl
 
 # kit rules used for the routing
 set rules $sg13g2::ruleset

@@ -1,4 +1,5 @@
 input_pair: bias, gm and input noise of the pair with ideal loads
+{% set pair = sizes.input_pair %}
 {% set tail_a = "%g" | format(2 * pair.id_ua * 1e-6) %}
 
 xdut inp inn dp dn tail 0 input_pair
