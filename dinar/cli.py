@@ -54,7 +54,7 @@ def cmd_gmid(args):
 
 def cmd_guard_ring(args):
     from dinar.checks import guard_ring
-    result = guard_ring.check(args.gds, cell=args.cell)
+    result = guard_ring.check(args.gds, cell=args.cell, within=args.within)
     for line in result.messages:
         print(line)
     print("guard_ring =", "pass" if result.passed else "fail")
@@ -103,6 +103,7 @@ def main(argv=None):
     command = commands.add_parser("guard-ring", help="the guard-ring rule on a GDS")
     command.add_argument("gds")
     command.add_argument("--cell", default="input_pair")
+    command.add_argument("--within", default=None, help="only the gates of this subcell, placed in CELL")
     command.set_defaults(run=cmd_guard_ring)
 
     args = parser.parse_args(argv)

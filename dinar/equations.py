@@ -254,9 +254,9 @@ def noise(plan, ops, temp_c, f=F_SIGNAL):
     return float(total), {label: float(value) for label, value in referred.items()}
 
 
-def supply(ops, bias_share_ua):
-    """The amplifier's supply current: tail, second stage and its share of the bias, whose reference it includes."""
-    return ops["tail"]["id_ua"] + ops["sink"]["id_ua"] + bias_share_ua
+def supply(ops):
+    """The amplifier's own current from vdda: its tail and second stage. The bias cell's share is on vdd."""
+    return ops["tail"]["id_ua"] + ops["sink"]["id_ua"]
 
 
 __all__ = [

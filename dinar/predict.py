@@ -169,7 +169,7 @@ def amplifier(sizes, tables, corner, diode):
         "amp_ac.pm_deg": pm,
         "amp_ac.pm_rst_deg": pm_reset,
         "amp_noise.vn_in_nv": total * 1e9,
-        "amp_supply.idd_amp_ua": equations.supply(ops, sizes["design"]["bias_share_ua"]),
+        "amp_supply.idd_amp_ua": equations.supply(ops),
         "amp_supply.header_drop_mv": levels["header_drop_mv"],
     }
     details = dict(levels)

@@ -37,14 +37,8 @@ POINTS_PER_DECADE = 100
 # drawn at the reference's finger width unless --finger-um says otherwise.
 FINGER_UM = size.FINGER_UM
 FINGER_MOST_UM = 10.0
-CMIM_AREA_FF = kit.CMIM_AREA_FF["typ"]
-CMIM_EDGE_FF = kit.CMIM_EDGE_FF
 CMIM_SIDE_UM = 70.0
-# An rppd strip measures as rsh (l / (w + 12 nm)) + 140 Ohm in a typical operating point
-RPPD_SHEET = kit.RPPD_SHEET["typ"]
-RPPD_WIDEN_UM = 0.012
-RPPD_CONTACTS_OHM = 140.0
-RPPD_W_UM = 0.5
+RPPD_W_UM = kit.RPPD_W_UM
 RB_SEGMENTS_MOST = 64
 
 # gate line VCVS, which leaves rd under 0.5 mV above the tail
@@ -167,22 +161,17 @@ def mos(sizes, path, source, finger_um, fingers=None):
 
 
 def cmim(pf):
-    """Square units of at most CMIM_SIDE_UM whose area and edge make pf at the typical corner."""
-    if not pf > 0:
-        raise StudyError(f"cap_cmim of {pf!r} pF")
-    unit_pf = (CMIM_AREA_FF * CMIM_SIDE_UM**2 + CMIM_EDGE_FF * 4 * CMIM_SIDE_UM) * 1e-3
-    units = max(1, math.ceil(pf / unit_pf - 1e-9))
-    each_ff = pf * 1e3 / units
-    # area a s^2 plus edge 4 e s
-    side = (-4 * CMIM_EDGE_FF + math.sqrt((4 * CMIM_EDGE_FF) ** 2 + 4 * CMIM_AREA_FF * each_ff)) / (2 * CMIM_AREA_FF)
-    return {"side_um": "%.4f" % side, "units": units}
+    try:
+        return kit.cmim(pf, CMIM_SIDE_UM)
+    except kit.GeometryError as error:
+        raise StudyError(str(error)) from None
 
 
 def rppd(ohms, w_um=RPPD_W_UM):
-    if not ohms > RPPD_CONTACTS_OHM:
-        raise StudyError(f"rppd of {ohms!r} Ohm is no longer than its contacts")
-    length = (ohms - RPPD_CONTACTS_OHM) * (w_um + RPPD_WIDEN_UM) / RPPD_SHEET
-    return {"w_um": "%g" % w_um, "l_um": "%.4f" % length}
+    try:
+        return kit.rppd(ohms, w_um)
+    except kit.GeometryError as error:
+        raise StudyError(str(error)) from None
 
 
 def values(sizes, corner, source, finger_um=FINGER_UM, bias="tail"):
@@ -231,7 +220,6 @@ def values(sizes, corner, source, finger_um=FINGER_UM, bias="tail"):
         "start_only": False,
         "start_file": NODES,
         "nodesets": (),
-        "bias_share_ua": "%g" % get("design.bias_share_ua"),
         "iref_a": "%g" % (get("design.iref_ua") * 1e-6),
         "vcm_v": "%g" % get("design.vcm_v"),
         "cload_f": "%g" % (get("design.cload_pf") * 1e-12),
@@ -466,9 +454,7 @@ def main(argv=None):
     results, failures = simulate(prepared)
     if results:
         print(table(results, sizes))
-        share = study_sizes["design"]["bias_share_ua"]
-        print(f"idd_amp_ua is the header current plus design.bias_share_ua ({share:g} uA), "
-              "the same sum of tail, sink and bias share as dinar's amp_supply.idd_amp_ua")
+        print("idd_amp_ua is the header current, the same sum of tail and sink as dinar's amp_supply.idd_amp_ua")
     if args.bias == "diode":
         print("study with a diode-connected reference; dinar's column holds the reference's drain at the tail")
     if args.set:

@@ -124,7 +124,7 @@ quit
 
 * operating point of the gain copy
 op
-let idd_amp_ua = i(v.xgain.vhead) * 1e6 + {{ bias_share_ua }}
+let idd_amp_ua = i(v.xgain.vhead) * 1e6
 let header_drop_mv = (v(vdd) - v(xgain.local)) * 1e3
 let vtail_v = v(xgain.tail)
 let vx_v = v(xgain.x)

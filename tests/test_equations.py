@@ -101,7 +101,7 @@ def test_serial_bad_input_fails(own, shared):
 
 def test_supply_hand():
     ops = {"tail": {"id_ua": 780.0}, "sink": {"id_ua": 80.0}}
-    assert equations.supply(ops, 20.0) == pytest.approx(880.0)
+    assert equations.supply(ops) == pytest.approx(860.0)
 
 
 # The network in the limits where the closed forms hold

@@ -1,4 +1,5 @@
 import random
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -168,3 +169,60 @@ def test_gds_without_cell_fails(tmp_path):
     result = guard_ring.check(save(layout, tmp_path / "other.gds"))
     assert not result.passed
     assert "no cell input_pair" in result.messages[0]
+
+
+# the pair placed in a larger cell
+
+def wrapped(pair_layout, pair_top, path, places=((0, 0),), stray=True):
+    """A cell ota that places the pair, with a bare gate of its own outside the ring."""
+    layout = db.Layout()
+    layout.dbu = pair_layout.dbu
+    placed = layout.create_cell("input_pair")
+    for index in pair_layout.layer_indexes():
+        info = pair_layout.get_info(index)
+        placed.shapes(layout.layer(info)).insert(pair_top.shapes(index))
+    top = layout.create_cell("ota")
+    for x_um, y_um in places:
+        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(db.Vector(round(x_um / layout.dbu), round(y_um / layout.dbu)))))
+    if stray:
+        box = db.Box(-20000, -20000, -19000, -18000)
+        top.shapes(layout.layer(*ACTIV)).insert(box)
+        top.shapes(layout.layer(5, 0)).insert(db.Box(-19600, -20100, -19400, -17900))
+    return save(layout, path)
+
+
+def test_placed_pair_passes(built, tmp_path):
+    layout, top = load(built)
+    gds = wrapped(layout, top, tmp_path / "ota.gds", places=((0, 0), (300, 40)))
+    result = guard_ring.check(gds, cell="ota", within="input_pair")
+    count, _ = drawn_gates()
+    assert result.passed, result.messages
+    assert f"ota: {2 * count} gates of input_pair" in result.messages[0]
+
+
+def test_placed_pair_without_within_counts_the_stray_gate(built, tmp_path):
+    layout, top = load(built)
+    gds = wrapped(layout, top, tmp_path / "ota.gds")
+    result = guard_ring.check(gds, cell="ota")
+    assert not result.passed
+    assert "1 of" in result.messages[0]
+
+
+def test_placed_pair_with_a_cut_fails_where_it_is_placed(built, tmp_path):
+    layout, top = load(built)
+    erase(layout, top, RING_LAYERS, right_side_cut(layout, top, CUT_UM))
+    gds = wrapped(layout, top, tmp_path / "ota.gds", places=((1000, 0),), stray=False)
+    result = guard_ring.check(gds, cell="ota", within="input_pair")
+    assert not result.passed
+    assert "no closed p-tap ring" in result.messages[0]
+    # every place it names lies in the shifted copy
+    xs = [float(x) for x in re.findall(r"\((-?[0-9.]+),", result.messages[0])]
+    assert xs and min(xs) > 1000, result.messages[0]
+
+
+def test_missing_subcell_fails(built, tmp_path):
+    layout, top = load(built)
+    gds = wrapped(layout, top, tmp_path / "ota.gds")
+    result = guard_ring.check(gds, cell="ota", within="nopair")
+    assert not result.passed
+    assert "no subcell nopair" in result.messages[0]

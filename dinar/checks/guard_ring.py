@@ -1,6 +1,6 @@
-"""Guard-ring rule for the input pair.
+"""Guard-ring rule for the input pair, on its own or placed in a larger cell.
 
-Every gate of the cell (GatPoly over Activ) must lie in a hole of the merged p-tap (Activ with pSD),
+Every gate of the pair (GatPoly over Activ) must lie in a hole of the merged p-tap (Activ with pSD),
 in a hole of the Metal1 over that p-tap, and in a hole of the part of that Metal1 that is contacted.
 The Metal1 must also be the polygon that carries the vss label. We work on the flattened, merged
 layers, so the ring and the strips between rows may be drawn in any number of pieces.
@@ -42,6 +42,28 @@ def _region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index))
 
 
+def _placements(layout, cell, target, trans=None):
+    """Every transformation that places the cell target in cell, arrays included."""
+    trans = trans or db.ICplxTrans()
+    if cell.cell_index() == target.cell_index():
+        yield trans
+        return
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        for each in instance.cell_inst.each_cplx_trans():
+            yield from _placements(layout, child, target, trans * each)
+
+
+def _gates(layout, top, within):
+    """GatPoly over Activ of within, wherever it is placed in top."""
+    placed = layout.cell(within)
+    local = _region(layout, placed, GATPOLY) & _region(layout, placed, ACTIV)
+    gates = db.Region()
+    for trans in _placements(layout, top, placed):
+        gates += local.transformed(trans)
+    return gates
+
+
 def _vss_labels(layout, top):
     on_metal1 = db.Texts()
     elsewhere = []
@@ -67,7 +89,8 @@ def _where(gates, dbu):
     return ", ".join(places) + more
 
 
-def check(gds, cell="input_pair"):
+def check(gds, cell="input_pair", within=None):
+    """The rule on cell; with within, only on the gates of that subcell wherever it is placed."""
     path = Path(gds)
     if not path.is_file():
         return _fail(f"{path}: no such GDS file")
@@ -84,11 +107,15 @@ def check(gds, cell="input_pair"):
         names = ", ".join(sorted(each.name for each in layout.each_cell())) or "none"
         return _fail(f"{path}: no cell {cell} (cells: {names})")
 
+    within = within or cell
+    if layout.cell(within) is None:
+        return _fail(f"{path}: no subcell {within} in {cell}")
+
     # layers
     activ = _region(layout, top, ACTIV)
-    gates = _region(layout, top, GATPOLY) & activ
+    gates = _gates(layout, top, within)
     if gates.is_empty():
-        return _fail(f"{cell}: no gates (GatPoly over Activ)")
+        return _fail(f"{cell}: no gates (GatPoly over Activ) in {within}")
     tap = activ & _region(layout, top, PSD)
     metal1 = _region(layout, top, METAL1)
     tap_metal = tap & metal1
@@ -119,5 +146,6 @@ def check(gds, cell="input_pair"):
 
     passed = remaining.count() == gates.count()
     if passed:
-        messages.append(f"{cell}: {gates.count()} gates, each in a closed, contacted p-tap ring tied to vss")
+        of = f" of {within}" if within != cell else ""
+        messages.append(f"{cell}: {gates.count()} gates{of}, each in a closed, contacted p-tap ring tied to vss")
     return Result(passed, messages)

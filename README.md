@@ -33,7 +33,8 @@ The kit is IHP SG13G2, found under `$PDK_ROOT` (default /opt/pdk).
 | Path | Contents |
 |---|---|
 | specs/readout.yaml | the specification table, the detector model, the bus estimate, the design choices and budgets, and the channel study's sizes that the sizing starts from |
-| dinar/ | the tool, with its Jinja2 templates for netlists, benches and Magic scripts |
+| dinar/ | the tool |
+| dinar/cells/ | one folder per cell, with its sizing, its Jinja2 templates for the netlist, the Magic script and the testbenches, and the Magic procedures that every layout script sources; dinar/cells/__init__.py lists the cells in build order |
 | signoff/readout.toml | the sign-off configuration, including the locked limits |
 | signoff/readout.limits.toml | the specification's limits, a locked copy that is never edited |
 | signoff/pending | every open item, each under its own key with its reason |
@@ -48,9 +49,10 @@ The kit is IHP SG13G2, found under `$PDK_ROOT` (default /opt/pdk).
 | `make gmid` (`dinar gmid`) | sweeps the kit's devices at every corner into the gm/ID tables in build/gmid, one ngspice run per device, corner and length, spread over the cores |
 | `dinar size` | reads specs/readout.yaml, checks it against the locked limits, sizes the amplifier from the gm/ID tables, and writes build/sizes.yaml with the predicted figures at every corner |
 | `dinar predict` | writes the predicted figures to build/predictions.csv |
-| `dinar render` | writes build/cells, build/benches and build/layout from the sizes |
+| `dinar render [CELL ...]` | writes build/cells, build/benches and build/layout from the sizes, for every cell or the ones named |
+| `dinar cells` | lists the cells in build order (`--drawn`: those with a layout; `--make`: the rules that draw a subcell before the cell that places it) |
 | `dinar compare` | holds build/predictions.csv against the sign-off's spec/values.csv and fails on a miss beyond 1 dB that signoff/pending does not list |
 | `python3 studies/channel.py` | the channel study: the sized amplifier from the kit's devices in ngspice at every corner, beside dinar's predictions |
-| `dinar guard-ring GDS` | the guard-ring rule on the input pair |
+| `dinar guard-ring GDS [--cell CELL --within input_pair]` | the guard-ring rule on the input pair, on its own or placed in CELL |
 | `make signoff` | `signoff run signoff/readout.toml` on what was built |
 | `make compare` | `dinar compare` after the sign-off |
