@@ -11,10 +11,13 @@ SOURCES = $(wildcard dinar/*.py dinar/*/*.py dinar/cells/*/*.py dinar/cells/*.tc
     $(wildcard dinar/templates/*/*.j2 dinar/cells/*/*.j2 dinar/cells/*/benches/*.j2)
 GMID = build/gmid/index.yaml
 
-.PHONY: all check test signoff compare gmid clean
+.PHONY: all layouts check test signoff compare gmid clean
 .DELETE_ON_ERROR:
 
-all: build/.installed build/.rendered build/predictions.csv $(CELLS:%=build/gds/%.gds)
+all: build/.installed build/.rendered build/predictions.csv layouts
+
+# netlists, testbenches and GDS without the predictions, for a planted fault's rebuild
+layouts: build/.installed build/.rendered $(CELLS:%=build/gds/%.gds)
 
 build/.installed: pyproject.toml
 	@mkdir -p build

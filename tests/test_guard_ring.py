@@ -226,3 +226,10 @@ def test_missing_subcell_fails(built, tmp_path):
     result = guard_ring.check(gds, cell="ota", within="nopair")
     assert not result.passed
     assert "no subcell nopair" in result.messages[0]
+
+
+def test_drawn_ota_keeps_the_pair_ring():
+    gds = BUILT.parent / "ota.gds"
+    assert gds.is_file(), f"{gds} is missing, run make first"
+    result = guard_ring.check(gds, cell="ota", within="input_pair")
+    assert result.passed, result.messages
