@@ -41,13 +41,19 @@ def read(path):
     except OSError as error:
         raise NoiseError(f"{path}: {error.strerror}") from None
     found = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
         match = LINE.match(line.strip())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise NoiseError(f"{path}: {line.strip()!r} is no number") from None
+        if not match:
+            raise NoiseError(f"{path}: line {number}: {line.strip()!r} is not written as name = number")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise NoiseError(f"{path}: line {number}: {line.strip()!r} is no number") from None
+        if not math.isfinite(value):
+            raise NoiseError(f"{path}: line {number}: {line.strip()!r} is not finite")
+        found[match[1]] = value
     for name in ("inoise_spectrum", "onoise_spectrum"):
         if name not in found:
             raise NoiseError(f"{path}: no {name}")
