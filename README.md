@@ -40,7 +40,7 @@ The kit is IHP SG13G2, found under `$PDK_ROOT` (default /opt/pdk).
 | signoff/pending | every open item, each under its own key with its reason |
 | doc/ | the design description and the review table |
 | studies/ | short simulations behind decisions in the review table, and the transistor-level channel study that checks dinar's amplifier model |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults' patches in tests/faults |
 
 ## Commands
 
@@ -54,5 +54,6 @@ The kit is IHP SG13G2, found under `$PDK_ROOT` (default /opt/pdk).
 | `dinar compare` | holds build/predictions.csv against the sign-off's spec/values.csv and fails on a miss beyond 1 dB that signoff/pending does not list |
 | `python3 studies/channel.py` | the channel study: the sized amplifier from the kit's devices in ngspice at every corner, beside dinar's predictions |
 | `dinar guard-ring GDS [--cell CELL --within input_pair]` | the guard-ring rule on the input pair, on its own or placed in CELL |
+| `make layouts` | the netlists, testbenches and GDS without the predictions, which a planted fault's rebuild uses |
 | `make signoff` | `signoff run signoff/readout.toml` on what was built |
 | `make compare` | `dinar compare` after the sign-off |
