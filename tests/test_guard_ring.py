@@ -228,8 +228,26 @@ def test_missing_subcell_fails(built, tmp_path):
     assert "no subcell nopair" in result.messages[0]
 
 
-def test_drawn_ota_keeps_the_pair_ring():
-    gds = BUILT.parent / "ota.gds"
+PLACED_IN = ["ota"]
+
+
+@pytest.mark.parametrize("cell", PLACED_IN)
+def test_drawn_cell_keeps_the_pair_ring(cell):
+    gds = BUILT.parent / f"{cell}.gds"
     assert gds.is_file(), f"{gds} is missing, run make first"
-    result = guard_ring.check(gds, cell="ota", within="input_pair")
+    result = guard_ring.check(gds, cell=cell, within="input_pair")
     assert result.passed, result.messages
+
+
+@pytest.mark.parametrize("cell", PLACED_IN)
+def test_cut_in_the_placed_pair_fails(cell, tmp_path):
+    gds = BUILT.parent / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is missing, run make first"
+    layout = db.Layout()
+    layout.read(str(gds))
+    pair = layout.cell("input_pair")
+    pair.flatten(-1, True)
+    erase(layout, pair, RING_LAYERS, right_side_cut(layout, pair, CUT_UM))
+    result = guard_ring.check(save(layout, tmp_path / f"{cell}_cut.gds"), cell=cell, within="input_pair")
+    assert not result.passed
+    assert any("no closed p-tap ring" in line for line in result.messages), result.messages
