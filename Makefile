@@ -10,8 +10,10 @@ CELLS := $(shell $(DINAR) cells --drawn)
 SOURCES = $(wildcard dinar/*.py dinar/*/*.py dinar/cells/*/*.py dinar/cells/*.tcl) \
     $(wildcard dinar/templates/*/*.j2 dinar/cells/*/*.j2 dinar/cells/*/benches/*.j2)
 GMID = build/gmid/index.yaml
+MC_SAMPLES = 300
+MC_CORES ?= 3
 
-.PHONY: all layouts check test signoff compare gmid clean
+.PHONY: all layouts check test signoff compare gmid mc clean
 .DELETE_ON_ERROR:
 
 all: build/.installed build/.rendered build/predictions.csv layouts
@@ -21,7 +23,7 @@ layouts: build/.installed build/.rendered $(CELLS:%=build/gds/%.gds)
 
 build/.installed: pyproject.toml
 	@mkdir -p build
-	$(PYTHON) -m pip install -q -e '.[test]'
+	$(PYTHON) -m pip install -q -e '.[test,mc]'
 	@touch $@
 
 gmid: $(GMID)
@@ -57,6 +59,11 @@ test: all
 
 signoff: all
 	signoff run signoff/readout.toml
+
+# the gain match over 300 mismatch samples at the typical corner, seeds 1 to 300, and its histogram
+mc: all
+	signoff sim signoff/readout.toml amp_match --schematic --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/mc/signoff
+	$(DINAR) mc --runs build/mc/signoff --out build/mc
 
 compare: build/predictions.csv
 	$(DINAR) compare

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from dinar import cells, compare, detector, gmid, predict, render, size, spec
+from dinar import cells, compare, detector, gmid, mc, predict, render, size, spec
 
 
 def _sizes(path):
@@ -50,6 +50,10 @@ def cmd_gmid(args):
     loaded = spec.load(args.spec, limits=args.limits)
     index = gmid.build(loaded.corners, Path(args.build) / "gmid", jobs=args.jobs)
     print(f"dinar gmid: wrote {index}")
+
+
+def cmd_mc(args):
+    mc.run(args.config, args.row, args.runs, args.out)
 
 
 def cmd_guard_ring(args):
@@ -100,6 +104,13 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
     command.set_defaults(run=cmd_gmid)
 
+    command = commands.add_parser("mc", help="statistics and histogram of a row's mismatch samples")
+    command.add_argument("--config", default="signoff/readout.toml")
+    command.add_argument("--row", default="amp_gain_match")
+    command.add_argument("--runs", default="build/mc/signoff", help="the folder that signoff sim --out was given")
+    command.add_argument("--out", default="build/mc")
+    command.set_defaults(run=cmd_mc)
+
     command = commands.add_parser("guard-ring", help="the guard-ring rule on a GDS")
     command.add_argument("gds")
     command.add_argument("--cell", default="input_pair")
@@ -110,7 +121,7 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (spec.SpecError, size.SizeError, gmid.GmidError, predict.PredictError, detector.DetectorError,
-            compare.CompareError, cells.CellError) as error:
+            compare.CompareError, cells.CellError, mc.McError) as error:
         print(f"dinar: {error}", file=sys.stderr)
         return 2
 

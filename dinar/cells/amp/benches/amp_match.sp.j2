@@ -1,0 +1,51 @@
+amp_match: gain of two readout amplifiers on one bus, the second against the first
+{% from "amp/netlist.spice.j2" import amplifier with context %}
+{% import "amp/bench.j2" as bench with context %}
+{% set design = sizes.design %}
+{% set cload = "%g" | format(design.cload_pf * 1e-12) %}
+{% set channels = ["first", "second"] %}
+
+.option rshunt=1e12
+
+* supplies, vcm and control levels
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vcm vcm 0 dc {{ "%g" | format(design.vcm_v) }}
+vlow low 0 dc 0
+
+* bus at the level of the corner, known by its temperature
+bbus bus_dc 0 v={{ bench.by_temperature("bus_v") }}
+vbus bus bus_dc dc 0 ac 1
+{% for channel in channels %}
+
+* channel {{ loop.index0 }}
+x{{ channel }} bus out_{{ channel }} vcm {{ channel }}_bias low low low vdda vdd 0 amp
+cload_{{ channel }} out_{{ channel }} 0 {{ cload }}
+{{ bench.reference(channel) }}
+{% endfor %}
+
+.control
+set num_threads=1
+
+{{ bench.hold(channels) }}
+ac dec 20 100k 10meg
+
+* gain of each channel at 1 MHz
+{% for channel in channels %}
+let gain_{{ channel }} = db(v(out_{{ channel }}) / v(bus))
+meas ac gain_{{ channel }}_signal find gain_{{ channel }} at=1e6
+let gain_{{ channel }}_db = gain_{{ channel }}_signal
+{% endfor %}
+
+* The difference is measured as its own vector, because a measure keeps only seven digits
+* and the two gains would lose most of them in the subtraction.
+let delta = gain_second - gain_first
+meas ac delta_signal find delta at=1e6
+let gain_delta_db = delta_signal
+
+{% for name in ("gain_first_db", "gain_second_db", "gain_delta_db") %}
+echo "{{ name }} = $&{{ name }}"
+{% endfor %}
+.endc
+
+.end

@@ -18,7 +18,7 @@ Only the last line of the sign-off decides. `SIGNOFF PASS` is signed off. `SIGNO
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with Jinja2, PyYAML, NumPy, KLayout's module, pytest | dinar itself and its tests |
+| Python 3.11 with Jinja2, PyYAML, NumPy, KLayout's module, pytest, Matplotlib | dinar itself and its tests; Matplotlib draws the histogram of `make mc` |
 | ngspice | benches and the tests' short simulations |
 | magic | drawing the layouts from the kit's device generators, and extraction |
 | klayout | the guard-ring rule, and the kit's DRC inside `signoff` |
@@ -57,3 +57,4 @@ The kit is IHP SG13G2, found under `$PDK_ROOT` (default /opt/pdk).
 | `make layouts` | the netlists, testbenches and GDS without the predictions, which a planted fault's rebuild uses |
 | `make signoff` | `signoff run signoff/readout.toml` on what was built |
 | `make compare` | `dinar compare` after the sign-off |
+| `make mc` (`dinar mc`) | the amp_match testbench over 300 mismatch samples at tt with seeds 1 to 300, and its statistics and histogram in build/mc |
