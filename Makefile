@@ -42,7 +42,7 @@ build/.rendered: build/sizes.yaml $(SOURCES)
 	$(DINAR) render
 	@touch $@
 
-build/cells.mk: dinar/cells/__init__.py
+build/cells.mk: dinar/cells/__init__.py $(wildcard dinar/cells/*/layout.tcl.j2)
 	@mkdir -p build
 	$(DINAR) cells --make > $@
 
@@ -50,6 +50,8 @@ build/cells.mk: dinar/cells/__init__.py
 
 build/gds/%.gds: build/.rendered
 	@mkdir -p build/gds
+	@# Magic exits 0 after an error in a script, so no GDS from an earlier run may stand in
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1 \
 	    || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }

@@ -15,8 +15,8 @@ PAIR_BENCH_DROP_V = 0.53
 FIGURES = {
     "amp_ac.gain_db": "dB",
     "amp_ac.f3db_mhz": "MHz",
-    "amp_ac.pm_deg": "deg",
-    "amp_ac.pm_rst_deg": "deg",
+    "amp_loop.pm_deg": "deg",
+    "amp_loop.pm_rst_deg": "deg",
     "amp_noise.vn_in_nv": "nV/rtHz",
     "amp_supply.idd_amp_ua": "uA",
     "amp_supply.header_drop_mv": "mV",
@@ -166,8 +166,8 @@ def amplifier(sizes, tables, corner, diode):
     figures = {
         "amp_ac.gain_db": equations.gain_db(values, ops, temp),
         "amp_ac.f3db_mhz": equations.bandwidth(values, ops, temp) * 1e-6,
-        "amp_ac.pm_deg": pm,
-        "amp_ac.pm_rst_deg": pm_reset,
+        "amp_loop.pm_deg": pm,
+        "amp_loop.pm_rst_deg": pm_reset,
         "amp_noise.vn_in_nv": total * 1e9,
         "amp_supply.idd_amp_ua": equations.supply(ops),
         "amp_supply.header_drop_mv": levels["header_drop_mv"],

@@ -86,7 +86,7 @@ class Evaluation:
         return min(details[key] for _, details in self.by_corner.values() for key in keys)
 
     def phase(self):
-        return min(self.worst("amp_ac.pm_deg", largest=False), self.worst("amp_ac.pm_rst_deg", largest=False))
+        return min(self.worst("amp_loop.pm_deg", largest=False), self.worst("amp_loop.pm_rst_deg", largest=False))
 
     def noise(self):
         return self.worst("amp_noise.vn_in_nv")

@@ -75,8 +75,8 @@ FIGURES = OP_FIGURES + AC_FIGURES + NOISE_FIGURES
 PREDICTED = {
     "gain_db": ("figures", "amp_ac.gain_db", "dB"),
     "f3db_mhz": ("figures", "amp_ac.f3db_mhz", "ratio"),
-    "pm_deg": ("figures", "amp_ac.pm_deg", "deg"),
-    "pm_rst_deg": ("figures", "amp_ac.pm_rst_deg", "deg"),
+    "pm_deg": ("figures", "amp_loop.pm_deg", "deg"),
+    "pm_rst_deg": ("figures", "amp_loop.pm_rst_deg", "deg"),
     "vn_in_nv": ("figures", "amp_noise.vn_in_nv", "ratio"),
     "idd_amp_ua": ("figures", "amp_supply.idd_amp_ua", "ratio"),
     "header_drop_mv": ("figures", "amp_supply.header_drop_mv", "ratio"),

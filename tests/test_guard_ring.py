@@ -228,7 +228,7 @@ def test_missing_subcell_fails(built, tmp_path):
     assert "no subcell nopair" in result.messages[0]
 
 
-PLACED_IN = ["ota"]
+PLACED_IN = ["ota", "amp"]
 
 
 @pytest.mark.parametrize("cell", PLACED_IN)

@@ -226,8 +226,8 @@ def test_sizing_meets_its_budgets(sized):
     for corner, found in sizes["predictions"].items():
         figures, details = found["figures"], found["details"]
         assert figures["amp_noise.vn_in_nv"] <= budgets["noise_nv"], corner
-        assert figures["amp_ac.pm_deg"] >= budgets["pm_deg"] + design["pm_margin_deg"], corner
-        assert figures["amp_ac.pm_rst_deg"] >= budgets["pm_deg"] + design["pm_margin_deg"], corner
+        assert figures["amp_loop.pm_deg"] >= budgets["pm_deg"] + design["pm_margin_deg"], corner
+        assert figures["amp_loop.pm_rst_deg"] >= budgets["pm_deg"] + design["pm_margin_deg"], corner
         spread = details["tail_ua"] * (1 + design["tail_spread"])
         assert spread + details["sink_ua"] + design["bias_share_ua"] <= budgets["supply_ua"], corner
         assert details["rf_c2_us"] <= budgets["rf_c2_us"] + 1e-9, corner

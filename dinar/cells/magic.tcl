@@ -11,6 +11,8 @@ set TM1_a 1.64
 set TV1_a 0.42
 set TV1_c 0.1
 set TV1_d 0.42
+set MIM_b 0.6
+set NW_b1 1.8
 
 # device rules of the kit's generators
 set rules $sg13g2::ruleset
@@ -20,6 +22,11 @@ set gate_to_diffcont [dict get $rules gate_to_diffcont]
 set gate_to_polycont [dict get $rules gate_to_polycont]
 set poly_surround [dict get $rules poly_surround]
 set sub_surround [dict get $rules sub_surround]
+
+# rppd as the kit's generator draws it: the centre of a contact beyond the body, and the
+# space between the bars of an array
+set res_to_endcont 0.28
+set res_spacing 0.48
 
 # a Via1 or Via2 pad holds one cut with its end cover (V1.a, V1.c1), on the 10 nm grid
 set via_size 0.3
@@ -128,8 +135,9 @@ proc stub {geometry x y outwards} {
     rect [expr {$x - $pad_half}] [expr {min($inner, $outer)}] [expr {$x + $pad_half}] [expr {max($inner, $outer)}] metal1
 }
 
-# One device row from the kit's generator, its diffusion starting at x0 y0
-proc mos_row {device name geometry x0 y0 fingers} {
+# One device row from the kit's generator, its diffusion starting at x0 y0; with joined, the
+# generator ties every gate to a strap above and below the row
+proc mos_row {device name geometry x0 y0 fingers {joined 0}} {
     global cell sub_surround
     # the PMOS cell's lower left is the corner of its NWell
     if {$device eq "pmos"} {
@@ -137,7 +145,7 @@ proc mos_row {device name geometry x0 y0 fingers} {
     }
     box values ${x0}um ${y0}um ${x0}um ${y0}um
     magic::gencell sg13g2::sg13_lv_$device $name w [dict get $geometry w] l [dict get $geometry l] \
-        nf $fingers m 1 guard 0 topc 1 botc 1 full_metal 1 conn_gates 0 gate_ring 0 \
+        nf $fingers m 1 guard 0 topc 1 botc 1 full_metal 1 conn_gates $joined gate_ring 0 \
         viasrc 0 viadrn 0 viagate 0 doports 0
     load $cell
 }
@@ -261,4 +269,128 @@ proc branch {trunk ya yb x} {
     lassign $trunk xa xb
     rect [expr {min($x, $xa)}] $ya [expr {max($x, $xb)}] $yb metal2
     via [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}] [expr {$xb - $xa}] [expr {$yb - $ya}] via2
+}
+
+# One row of plain fingers with every gate joined by the generator, its even diffusion columns
+# on the Metal2 rail even and its odd ones on the rail odd. Returns the x of the last column.
+proc switch_row {device name geometry x0 y0 fingers rails even odd} {
+    global via_size
+    mos_row $device $name $geometry $x0 $y0 $fingers 1
+    set right [column_x $geometry $x0 $fingers]
+    foreach rail [list $even $odd] {
+        lassign [dict get $rails $rail] ya yb
+        rect [column_x $geometry $x0 0] $ya $right $yb metal2
+    }
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lassign [dict get $rails [expr {$k % 2 ? $odd : $even}]] ya yb
+        via [column_x $geometry $x0 $k] [expr {($ya + $yb) / 2.0}] $via_size [expr {$yb - $ya}] via1
+    }
+    return $right
+}
+
+# Metal2 gate line above a row whose gates the generator joined, with a via on every other finger
+proc gate_line {geometry x0 y0 fingers x_from x_to} {
+    global via_size
+    set yc [line_y $geometry $y0 top]
+    for {set k 0} {$k < $fingers} {incr k 2} {
+        via [finger_x $geometry $x0 $k] $yc $via_size $via_size via1
+    }
+    rect $x_from [expr {$yc - $via_size / 2.0}] $x_to [expr {$yc + $via_size / 2.0}] metal2
+    return $yc
+}
+
+# Vias from Metal from up to Metal to at x y, each on a pad that meets its metals' areas;
+# TopVia1 sits on its own Metal5 pad under a TopMetal1 square of the least width
+proc via_stack {x y from to} {
+    global stack_size TV1_a TV1_c TM1_a
+    for {set m $from} {$m < $to} {incr m} {
+        if {$m < 5} {
+            via $x $y $stack_size $stack_size via$m
+        } else {
+            set pad [expr {$TV1_a + 2 * $TV1_c}]
+            via $x $y $pad $pad via5
+            via $x $y $TM1_a $TM1_a metal6
+        }
+    }
+}
+
+# A cap_cmim array from the kit's generator with its plates' lower left at x0 y0, the bottom
+# plates joined along the lower rim and the top plates just above it. Returns the plates' box.
+proc cmim_array {name side nx ny x0 y0} {
+    global cell MIM_b MIM_c TM1_a
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    # The generator holds a side to 30 um, well under the kit's largest MIM (MIM.g), so the
+    # side is given as its own bound.
+    magic::gencell sg13g2::cap_cmim $name w $side l $side nx $nx ny $ny wmax $side lmax $side doports 0
+    load $cell
+    # the generator's straps between rows reach half a space beyond the plates
+    set overhang [expr {$ny > 1 ? $MIM_b / 2.0 : 0}]
+    select cell $name
+    move to ${x0}um [expr {$y0 - $overhang}]um
+    select clear
+    set pitch [expr {$side + 2 * $MIM_c + $MIM_b}]
+    set x1 [expr {$x0 + $nx * $pitch - $MIM_b}]
+    set y1 [expr {$y0 + $ny * $pitch - $MIM_b}]
+    if {$nx > 1} {
+        rect $x0 $y0 $x1 [expr {$y0 + $MIM_c}] metal5
+        rect [expr {$x0 + 2 * $MIM_c}] [expr {$y0 + 2 * $MIM_c}] [expr {$x1 - 2 * $MIM_c}] \
+            [expr {$y0 + 2 * $MIM_c + $TM1_a}] metal6
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# EXTBlock boxes over rppd, which Magic writes without that layer, set as one mask hint at the end
+set extblocks {}
+
+proc extblock {x0 y0 x1 y1} {
+    global extblocks
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    units internal
+    lappend extblocks {*}[box values]
+    units microns noprint
+}
+
+proc write_extblocks {} {
+    global extblocks
+    units internal
+    property MASKHINTS_EXTBLOCK {*}$extblocks
+    units microns noprint
+}
+
+# count rppd bars of width w and body length l along x, stacked upwards from the lower left of
+# the lowest body at x0 y0 and joined in series by Metal1 at alternate ends. The series starts
+# at the end side (left or right) of the lowest bar. Returns the centres of its two end contacts.
+proc rppd_series {name w l count x0 y0 side} {
+    global cell res_to_endcont res_spacing contact_size poly_surround Rppd_d
+    set head [expr {$res_to_endcont + $contact_size / 2.0 + $poly_surround}]
+    set pitch [expr {$w + $res_spacing}]
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    magic::gencell sg13g2::rppd $name w $w l $l m 1 nx $count guard 0 bar 0 vias 0 doports 0
+    load $cell
+    # turned to lie along x
+    select cell $name
+    clockwise 90
+    move to [expr {$x0 - $head}]um ${y0}um
+    select clear
+
+    set ends [dict create left [expr {$x0 - $res_to_endcont}] right [expr {$x0 + $l + $res_to_endcont}]]
+    set other [expr {$side eq "left" ? "right" : "left"}]
+    set half [expr {$w / 2.0 - $poly_surround + 0.05}]
+    set wide [expr {$contact_size / 2.0 + 0.05}]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set x [dict get $ends [expr {$k % 2 ? $side : $other}]]
+        rect [expr {$x - $wide}] [expr {$y0 + $k * $pitch + $w / 2.0 - $half}] \
+            [expr {$x + $wide}] [expr {$y0 + ($k + 1) * $pitch + $w / 2.0 + $half}] metal1
+    }
+
+    # the two ends, each with Metal1 enough for its area (M1.d)
+    set last [expr {$count % 2 ? $other : $side}]
+    set terminals [list [dict get $ends $side] [expr {$y0 + $w / 2.0}] \
+        [dict get $ends $last] [expr {$y0 + ($count - 1) * $pitch + $w / 2.0}]]
+    foreach {x y} $terminals {
+        rect [expr {$x - $wide}] [expr {$y - $half}] [expr {$x + $wide}] [expr {$y + $half}] metal1
+    }
+    extblock [expr {$x0 - $head - $Rppd_d}] [expr {$y0 - $Rppd_d}] [expr {$x0 + $l + $head + $Rppd_d}] \
+        [expr {$y0 + ($count - 1) * $pitch + $w + $Rppd_d}]
+    return $terminals
 }

@@ -26,14 +26,14 @@ v{{ name }}_shift {{ name }}_bias {{ name }}_drain dc 0
 x{{ name }}_reference {{ name }}_drain {{ name }}_bias 0 0 sg13_lv_nmos w={{ "%g" | format(device.w_um) }}u l={{ "%g" | format(device.l_um) }}u ng={{ device.fingers }}
 {%- endmacro %}
 
-{% macro hold(names) %}
+{% macro hold(names, tail="xota.tail") %}
 * Each reference starts diode-connected, which has one operating point, and its drain is then
 * moved to its copy's tail voltage by the source between its gate and drain. A loop that held
 * the drain directly would also settle with the tail and the reference in triode.
 repeat 4
   op
 {% for name in names %}
-  let shift = v({{ name }}_bias) - v(x{{ name }}.xota.tail)
+  let shift = v({{ name }}_bias) - v(x{{ name }}.{{ tail }})
   alter v{{ name }}_shift dc = $&shift
 {% endfor %}
 end
@@ -42,7 +42,7 @@ end
 op
 let hold_error_mv = 0
 {% for name in names %}
-let error = abs(v({{ name }}_drain) - v(x{{ name }}.xota.tail)) * 1e3
+let error = abs(v({{ name }}_drain) - v(x{{ name }}.{{ tail }})) * 1e3
 if error > hold_error_mv
   let hold_error_mv = error
 end

@@ -8,19 +8,14 @@
 {% macro rppd(name, one, two, resistor) -%}
 {{ name }} {{ one }} {{ two }} vss rppd w={{ "%g" | format(resistor.w_um) }}u l={{ "%g" | format(resistor.l_um) }}u b=0
 {%- endmacro %}
-{#
-  The amplifier as a macro, so that a testbench can render the same circuit with the OTA's
-  negative input taken out to its own port (opened) and inject into the loop there.
-#}
-{% macro amplifier(name, opened=false) %}
 {% set amp = sizes.amp %}
-.subckt {{ name }} in out vcm bias pd rstp rstn vdda vdd vss{{ " n inn" if opened else "" }}
+.subckt amp in out vcm bias pd rstp rstn vdda vdd vss
 
 * header, off while pd is high
 {{ mos("xheader", "local", "pd", "vdda", "vdda", "pmos", amp.header) }}
 
 * OTA on the local supply
-xota p {{ "inn" if opened else "n" }} out bias local vss ota
+xota p n out bias local vss ota
 
 * input coupling and the positive gate's bias
 {{ cmim("xcin", "in", "p", amp.cin) }}
@@ -53,5 +48,3 @@ xota p {{ "inn" if opened else "n" }} out bias local vss ota
 * output to vss in power-down, behind the header
 {{ mos("xpull", "out", "pd", "vss", "vss", "nmos", amp.pull) }}
 .ends
-{% endmacro %}
-{{ amplifier("amp") }}

@@ -1,5 +1,4 @@
 amp_match: gain of two readout amplifiers on one bus, the second against the first
-{% from "amp/netlist.spice.j2" import amplifier with context %}
 {% import "amp/bench.j2" as bench with context %}
 {% set design = sizes.design %}
 {% set cload = "%g" | format(design.cload_pf * 1e-12) %}

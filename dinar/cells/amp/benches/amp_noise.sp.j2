@@ -1,5 +1,4 @@
 amp_noise: input-referred noise of the readout amplifier at 1 MHz, by contributor
-{% from "amp/netlist.spice.j2" import amplifier with context %}
 {% import "amp/bench.j2" as bench with context %}
 {% set design = sizes.design %}
 

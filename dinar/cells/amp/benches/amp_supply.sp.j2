@@ -1,5 +1,4 @@
 amp_supply: supply current and header drop of the readout amplifier, active and powered down
-{% from "amp/netlist.spice.j2" import amplifier with context %}
 {% import "amp/bench.j2" as bench with context %}
 {% set design = sizes.design %}
 
