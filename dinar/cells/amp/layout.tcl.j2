@@ -221,24 +221,31 @@ ring_tie [expr {$hx0 + $tap}] 1 $ya $yb
 ring_tie [expr {$hx1 - $tap}] -1 $ya $yb
 set pd_y [line_y $header $header_y0 top]
 
-# pull beside the header, its gate on the header's gate line, its drain on out
+# Pull in the channel beyond the n trunk, its gate on the header's gate line, its drain on
+# out. It must stay clear of the ota's out trunk, whose place follows the input pair (a narrow
+# pair brings it right up to the vdd trunk), so it is not placed between the two.
 set pull [geometry_of pull]
 set out_trunk [dict get $ota_trunk out]
-set pull_x0 [expr {[lindex $local_trunk 1] + $trunk_margin + $tap + $gap}]
+set pull_x0 [expr {[lindex $n_trunk 1] + $trunk_margin + $tap + $gap}]
 set pull_y0 [expr {$pd_y - [dict get $pull pad_top] - $line_offset}]
 mos_row nmos pull $pull $pull_x0 $pull_y0 1 1
 single_strap $pull $pull_x0 $pull_y0
 lassign [ringed $pull $pull_x0 $pull_y0 1 nmos] px0 py0 px1 py1
+if {$px1 + $trunk_margin > $c1_x0} {
+    error "pull: its ring at x = $px1 um reaches C1"
+}
 via [finger_x $pull $pull_x0 0] $pd_y $via_size $via_size via1
 rect [lindex $pd_trunk 0] [expr {$pd_y - $via_size / 2.0}] [finger_x $pull $pull_x0 0] \
     [expr {$pd_y + $via_size / 2.0}] metal2
 via [centre $pd_trunk] $pd_y [expr {$trunk_width}] $via_size via2
+
+# drain on the side of out, source to the ring
 set pull_mid [expr {$pull_y0 + [dict get $pull diff_bottom] + [dict get $pull w] / 2.0}]
-rect [expr {$px0 + $tap}] [expr {$pull_mid - $via_size / 2.0}] [column_x $pull $pull_x0 0] \
-    [expr {$pull_mid + $via_size / 2.0}] metal1
-via [column_x $pull $pull_x0 1] $pull_mid $via_size $via_size via1
+via [column_x $pull $pull_x0 0] $pull_mid $via_size $via_size via1
 branch $out_trunk [expr {$pull_mid - $via_size / 2.0}] [expr {$pull_mid + $via_size / 2.0}] \
-    [column_x $pull $pull_x0 1]
+    [column_x $pull $pull_x0 0]
+rect [column_x $pull $pull_x0 1] [expr {$pull_mid - $via_size / 2.0}] [expr {$px1 - $tap}] \
+    [expr {$pull_mid + $via_size / 2.0}] metal1
 
 # out up to C2's top plate beside C2, clear of its bottom plate
 set out_x [centre $out_trunk]
@@ -247,7 +254,7 @@ via_stack $out_x $out_top 3 6
 rect [expr {$out_x - $TM1_a / 2.0}] $out_top [expr {$out_x + $TM1_a / 2.0}] \
     [expr {$c2_y0 + 2 * $MIM_c + $TM1_a}] metal6
 
-# pull's ring to C1's bottom plates (vss) on Metal5, under C2
+# pull's ring to C1's bottom plates (vss) on Metal5
 set vss_y [expr {$py0 + $tap / 2.0}]
 set vss_x [expr {$px1 - $tap / 2.0}]
 via_stack $vss_x $vss_y 1 5

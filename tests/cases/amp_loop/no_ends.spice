@@ -1,0 +1,3 @@
+* amp without its .ends
+.subckt amp in out vcm bias pd rstp rstn vdda vdd vss
+xota p n out bias local vss ota
