@@ -5,7 +5,7 @@ The readout plan went through three reviews. The first, the design review of the
 
 The figures for second review cases 1 to 3 come from two behavioural studies, both run by ``python3 studies/run.py``. The release study uses the deck ``studies/release.sp`` and the wake study the deck ``studies/wake.sp``. Both are described in the row readout description, under the amplifier feedback network, the wake and the start-up testbench.
 
-The measured figures of the amplifier come from the signoff run signoff/readout.toml at commit 131e88a, schematic of amp, and its sizes and the reset gates' on-resistances from ``dinar size`` at the same commit. The row readout description gives them in full, under Amplifier and Amplifier testbenches.
+The measured figures of the amplifier come from the signoff run signoff/readout.toml at commit ffa180f, on the extracted layout of amp, and its sizes and the reset gates' on-resistances from ``dinar size`` at the same commit. The noise by group of devices comes from ``signoff sim signoff/readout.toml amp_noise --schematic`` at commit 4a8d0cc, because the extracted run cannot split it. The row readout description gives them in full, under Amplifier and Amplifier testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -50,12 +50,12 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - A pair cut to a quarter of its width at the same current moves toward strong inversion, so gm falls only to about 0.7 times. The noise at ss_hot (4.0 to 4.9 nV/rtHz) may then stay under 5.0 unless flicker noise dominates.
      - major
      - None to the design, for the reason given for finding 6, with the same prediction and listing.
-     - dinar predicts 5.12 nV/rtHz at ss_hot and ff_hot with the pair cut to a quarter, against the 5.0 limit and 3.95 and 4.08 nV/rtHz clean, and the channel study gives 5.15 and 5.13 nV/rtHz (row readout description, Planted fault input_pair_quarter), so the predictions catch the fault by about 2.5%. The fault run of the signoff run at commit 131e88a fails spec:amp_noise on the schematic of amp with 5.1565 nV/rtHz at ss_hot, with two of the five corners outside the limit.
+     - dinar predicts 5.12 nV/rtHz at ss_hot and ff_hot with the pair cut to a quarter, against the 5.0 limit and 3.95 and 4.08 nV/rtHz clean, and the channel study gives 5.15 and 5.13 nV/rtHz (row readout description, Planted fault input_pair_quarter), so the predictions catch the fault by about 2.5%. The fault run of the signoff run at commit ffa180f fails spec:amp_noise on the extracted amp with 5.21 nV/rtHz at ss_hot and 5.19 nV/rtHz at ff_hot, the two corners outside the limit.
    * - 8
      - During reset the negative gate is tied to the output, so the feedback factor is 1 while the OTA is compensated for about 1/17. With a 500 Ohm switch the phase margin is about 7 degrees, the wake can ring, and the release holds the ringing on C1 and C2.
      - major
      - The rstn switch is resistive and puts a pole near 0.3 MHz in the follower's feedback. That is 30 kOhm with the first network. With the scaled one it is a 12 kOhm rppd in series with the rstn transmission gate (finding 12).
-     - The amp_pm and amp_pm_rst rows of the amp_ac testbench, by double injection at the OTA's negative input with the extracted ota, give 70.6 to 84.6 degrees in operation and 61.5 to 71.4 degrees with rstn high, against 45 degrees at every corner (signoff run at commit 131e88a, schematic of amp). dinar predicts 70 to 83 and 62 to 72 degrees, and the channel study measures 69 to 84 and 61 to 72 degrees (row readout description, Sizing).
+     - The amp_pm and amp_pm_rst rows of the amp_loop testbench, by double injection at the pair's gates on n inside the extracted amp, give 70.4 to 84.4 degrees in operation and 61.3 to 71.2 degrees with rstn high, against 45 degrees at every corner (signoff run at commit ffa180f). dinar predicts 70 to 83 and 62 to 72 degrees, and the channel study measures 69 to 84 and 61 to 72 degrees (row readout description, Sizing).
    * - 9
      - A vcm line fed from a 10 uA branch cannot charge the four Cin (about 10 pC) within rstp, so a vcm error is held at the release as well.
      - major
@@ -65,7 +65,7 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - The Rx and Cfilt branch shunts the diode above the Cfilt corner and costs 1.4 to 1.9 dB of the response from the detector to the output. An amplifier of 3 MHz then gives only about 2.2 MHz from the detector.
      - minor
      - The bandwidth budget counts the shunt, and the amplifier alone must reach 3.0 MHz at ss_hot.
-     - The amp_bandwidth_budget stretch row of the amp_ac testbench gives 10.35 MHz at ss_hot from the detector through rj, the pixel switch and the bus ladder, without the Rx and Cfilt shunt (signoff run at commit 131e88a, schematic of amp). The readout's ac testbench with the row bias in place (bandwidth and bandwidth_serial rows) is not built yet (``readout:spec:bandwidth``, ``readout:spec:bandwidth_serial``).
+     - The amp_bandwidth_budget stretch row of the amp_ac testbench gives 10.27 MHz at ss_hot from the detector through rj, the pixel switch and the bus ladder, without the Rx and Cfilt shunt (signoff run at commit ffa180f, extracted amp). The readout's ac testbench with the row bias in place (bandwidth and bandwidth_serial rows) is not built yet (``readout:spec:bandwidth``, ``readout:spec:bandwidth_serial``).
    * - 11
      - There was no time budget for CI, which must end within 60 minutes with five corners, 30 Monte Carlo samples and three faults.
      - minor
@@ -90,17 +90,17 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - An NMOS rstp switch driven from vdd has almost no gate drive at vcm. With vcm at 0.60 to 0.64 V at ss_cold, a 1/0.13 um switch is 2.9 to 16 MOhm against 6.3 kOhm at tt. Sized for tt, it leaves about 0.26 V on Cin and the output about 150 mV off at 5 us. Sized for ss_cold, its release injects 9 to 12 mV onto the positive gate. A bare rstn switch spreads from 4.7 kOhm at ff_cold to 70 to 165 kOhm at ss_cold.
      - serious
      - Both resets are transmission gates with equal NMOS and PMOS widths, each PMOS in its own well at the gate's level. dinar takes each gate as the narrowest whose on-resistance at vcm stays under its limit at every corner, which ss_cold decides. The rstp gate (15/0.13 um) has 2757 Ohm at ss_cold against its limit of 3000 Ohm. The rstn path is a 12 kOhm rppd in series with a gate (85/0.13 um) of 487 Ohm at ss_cold, under its limit of 500 Ohm.
-     - The amp netlist carries both gates, and the amp_pm_rst row runs the reset loop through the rstn gate and the 12 kOhm rppd at every corner (finding 14). The gates are sized and simulated with vcm at 0.575 V only, because the bias cell that makes vcm is not built (``dinar:cell:bias``). The residual on Cin at the fall of rstp and the step that the gate's release injects belong to the start-up testbench, which is not built, nor is the wake that drives the gates (``readout:spec:startup``, ``dinar:cell:wake``).
+     - The amp netlist carries both gates and the amp layout draws them, right of Cin. The amp_pm_rst row of the amp_loop testbench runs the reset loop through the extracted rstn gate and the 12 kOhm rppd at every corner (finding 14). The gates are sized and simulated with vcm at 0.575 V only, because the bias cell that makes vcm is not built (``dinar:cell:bias``). The residual on Cin at the fall of rstp and the step that the gate's release injects belong to the start-up testbench, which is not built, nor is the wake that drives the gates (``readout:spec:startup``, ``dinar:cell:wake``).
    * - 13
      - The header cannot both drop under 10 mV at 1 mA and leak under 1 uA. A 100/0.5 um PMOS leaks 0.12 uA at ff_hot but drops 112 mV at 0.95 mA at ss_hot. A 100/0.13 um one drops 29 mV but leaks 1.21 uA, and a 10 mV drop at the best length needs about 1030 um, which leaks 1.27 uA.
      - serious
      - The header is 250/0.5 um with its gate on pd, for at most 0.5 uA at ff_hot. Its drop at ss_hot, up to 45 mV, is carried in the pair and load headroom, and the stretch row amp_header_drop holds it there.
-     - ``tests/test_amp_cell.py`` checks that only the header, with its gate on pd, touches vdda in the rendered netlist. The amp_supply testbench at every corner (signoff run at commit 131e88a, schematic of amp). The amp_supply_pd row gives idd_pd_ua from 0.0000021 uA at ss_cold to 0.31 uA at ff_hot, against the 1 uA limit. The amp_header_drop stretch row gives 18.8 to 37.0 mV, the most at ss_hot. The readout's supply_pd row waits for the readout (``readout:spec:supply_pd``).
+     - ``tests/test_amp_cell.py`` checks that only the header, with its gate on pd, touches vdda in the rendered netlist. The amp_supply testbench at every corner (signoff run at commit ffa180f, extracted amp). The amp_supply_pd row gives idd_pd_ua from 0.0000043 uA at ss_cold to 0.31 uA at ff_hot, against the 1 uA limit. The amp_header_drop stretch row gives 18.8 to 37.0 mV, the most at ss_hot. The readout's supply_pd row waits for the readout (``readout:spec:supply_pd``).
    * - 14
      - The 12 kOhm rstn path with C2 of 2.5 pF puts a zero at 5.3 MHz, close to the reset loop's crossover. A two-pole model gives 42 degrees during reset with a second pole at 40 MHz, and 26 degrees at ff_cold if the switch falls to 4.7 kOhm.
      - major, partly right
      - The reset resistance is a 12 kOhm rppd with the rstn gate in series under 500 Ohm (finding 12), so it does not follow the spread of a bare switch. dinar sizes Cc and Rz (1.0 pF and 1.0 kOhm) for 55 degrees at every corner, during reset as well as in operation.
-     - The amp_pm_rst row of the amp_ac testbench, with the extracted ota, gives 61.5 degrees at ff_cold to 71.4 degrees at ss_hot, against 45 degrees (signoff run at commit 131e88a, schematic of amp).
+     - The amp_pm_rst row of the amp_loop testbench, on the extracted amp, gives 61.3 degrees at ff_cold to 71.2 degrees at ss_hot, against 45 degrees (signoff run at commit ffa180f).
    * - 15
      - With trnoise, the 1% amplitude test stands only about three sigma above the scatter of its own two-cycle fits. In a Monte Carlo of the fit alone, 2.9% of releases with no settling error were judged unsettled, and one of 16 releases reported about 14 us in 38% of CI runs.
      - major
@@ -110,7 +110,7 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - CI cannot end within 60 minutes on 2 cores. The stage budgets were written for 8 cores and hold about 200 core-minutes of ngspice, and the revision adds cell-level start-up runs and fault entries.
      - serious
      - The CI budget is counted in core-minutes, at most 100 for the whole run (readout architecture, Build and CI). One start-up run is to be timed before the run count is fixed, and the four tone phases are to run on the four channels of one transient.
-     - .ci/run prints each stage's time, exit status and cores, and closes with the whole run's time and its core-minutes, counted as if every stage kept all cores busy. The run does not check the 100 core-minutes. The timed start-up run waits for the start-up testbench (``readout:spec:startup``). The checks of the signoff run at commit 131e88a took 101 s, of which 65 s went to the testbenches and 25 s to the fault.
+     - .ci/run prints each stage's time, exit status and cores, and closes with the whole run's time and its core-minutes, counted as if every stage kept all cores busy. The run does not check the 100 core-minutes. The timed start-up run waits for the start-up testbench (``readout:spec:startup``). In the signoff run at commit ffa180f on 8 cores, the spec check took 141 s, the faults check 40 s and DRC 11 s.
    * - 17
      - An RC delay spreads about 1.54 times between ff_cold and ss_hot, against the 1.33 times of a 1.5 to 2.0 us window, so rstp falls near 2.3 us at ss_hot and start-up nears 4.6 us.
      - minor
@@ -119,8 +119,8 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
    * - 18
      - Rb is about 6 mm of rppd with 0.6 pF spread along it. At 1 MHz the spread capacitance makes it as noisy as a much smaller resistor, which the kit's model, with its capacitance lumped at the ends, does not show.
      - minor
-     - Rb is netlisted as design.rb_segments rppd devices in series, eight of 0.5 by 787.42 um, and dinar's model spreads the capacitance over the same eight segments. Rb is not drawn yet, because the amplifier has no layout.
-     - ``tests/test_amp_cell.py`` checks that the rendered netlist holds at least eight rppd devices in series from p to vcm. The amp_noise testbench at every corner, whose contributors give Rb 0.87 nV/rtHz at ss_cold to 1.44 nV/rtHz at ff_hot (signoff run at commit 131e88a, schematic of amp). That is above the 0.8 nV/rtHz that the budget gives a lumped Rb, and the amplifier's noise stays within its 4.3 nV/rtHz budget (amp_noise_budget row).
+     - Rb is netlisted as design.rb_segments rppd devices in series, eight of 0.5 by 787.42 um, and dinar's model spreads the capacitance over the same eight segments. The amp layout draws Rb beneath Cin as 40 bars of 157.48 um, five to a segment, and the extracted netlist holds them as 40 rppd devices in series, so the kit's model spreads the capacitance over 40 pieces there.
+     - ``tests/test_amp_cell.py`` checks that the rendered netlist holds at least eight rppd devices in series from p to vcm. The amp_noise testbench at every corner, whose contributors on the schematic give Rb 0.87 nV/rtHz at ss_cold to 1.44 nV/rtHz at ff_hot (``signoff sim signoff/readout.toml amp_noise --schematic`` at commit 4a8d0cc). That is above the 0.8 nV/rtHz that the budget gives a lumped Rb. The extracted run does not split the noise by group, and its total stays within the 4.3 nV/rtHz budget (amp_noise_budget row, at most 4.17 nV/rtHz at ff_hot in the signoff run at commit ffa180f).
    * - 19
      - The chain-ratio budget used the diode's open-circuit noise, but the Rx and Cfilt branch passes only 0.92 of it to the bus at 1 MHz at ss_cold, so the ratio with the rest at 4.5 nV/rtHz is 1.26, not 1.23.
      - minor
