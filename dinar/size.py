@@ -9,6 +9,7 @@ from dinar.cells import SizeError
 from dinar.cells.amp.sizing import amplifier as amp_sizing
 from dinar.cells.input_pair.sizing import input_pair, pair_step_um
 from dinar.cells.ota.sizing import geometry as ota_geometry
+from dinar.cells.wake.sizing import wake as wake_sizing
 from dinar.network import boltzmann_t
 
 # grids that the searches step on
@@ -258,6 +259,7 @@ def size(spec, tables=None, gmid_folder="build/gmid"):
     split_fingers(sizes)
     ota_geometry(sizes)
     amp_sizing(sizes, tables, corners)
+    wake_sizing(sizes, tables, corners)
     sizes["predictions"] = predict.all_corners(sizes, tables, corners, diode)
     start = from_start(spec)
     sizes["start_predictions"] = predict.all_corners(start, tables, corners, diode)

@@ -1,6 +1,7 @@
 # Magic procedures and kit rules shared by the cells' layout scripts
 
 # kit rules (um, um2)
+set M1_b 0.18
 set M1_d 0.09
 set M2_d 0.144
 set NW_e 0.24
