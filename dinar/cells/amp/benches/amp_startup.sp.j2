@@ -1,0 +1,78 @@
+amp_startup: release of four amplifiers from power-down, with the bias cell and the wake
+{% import "amp/bench.j2" as bench with context %}
+{% set design = sizes.design %}
+{% set cload = "%g" | format(design.cload_pf * 1e-12) %}
+{% set tone_v = 3e-3 %}
+{% set noise_step = 10e-9 %}
+
+.option rshunt=1e12
+
+* supplies and control
+* pd is high until 1 us and again from 15 us to 16 us; its dc value is the settled state
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+vpd pd 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 15u 0 15.002u {vdd} 16u {vdd} 16.002u 0)
+vsp sp 0 dc {vdd}
+iref 0 iref dc {{ "%g" | format(design.iref_ua * 1e-6) }}
+
+xbias iref pd bias vcm rowbias vdd 0 bias
+xwake pd sp rstp rstn vdd 0 wake
+
+* The bus noise has the density of the amplifier's noise budget, a little above what the noise
+* testbench measures at its worst corner, so each fit sees at least the scatter of the readout.
+{% for channel in range(4) %}
+
+* channel {{ channel }}, tone at {{ 90 * channel }} degrees
+bbus{{ channel }} level{{ channel }} 0 v={{ bench.by_temperature("bus_v") }}
+vtone{{ channel }} tone{{ channel }} level{{ channel }} dc 0 ac 1 sin(0 {{ "%g" | format(tone_v) }} 1meg 0 0 {{ 90 * channel }})
+vnoise{{ channel }} bus{{ channel }} tone{{ channel }} dc 0 trnoise({{ "%g" | format(sizes.budgets.noise_nv * 1e-9 / (2 * noise_step) ** 0.5) }} {{ "%g" | format(noise_step) }} 0 0)
+xamp{{ channel }} bus{{ channel }} out{{ channel }} vcm bias pd rstp rstn vdda vdd 0 amp
+cload{{ channel }} out{{ channel }} 0 {{ cload }}
+{% endfor %}
+
+.control
+set num_threads=1
+
+tran 10n 30u 0 10n
+wrdata startup_wave.txt v(pd) v(out0) v(out1) v(out2) v(out3)
+
+* levels at the first fall of rstp
+let half = v(vdd)[0] / 2
+meas tran rstp_fall when v(rstp)=$&half fall=1
+meas tran vcm_release find v(vcm) at=$&rstp_fall
+meas tran bus_release find v(bus0) at=$&rstp_fall
+meas tran p_release find v(xamp0.p) at=$&rstp_fall
+let before = rstp_fall - 20n
+let after = rstp_fall + 100n
+meas tran p_before find v(xamp0.p) at=$&before
+meas tran p_after find v(xamp0.p) at=$&after
+let t_rstp_us = (rstp_fall - 1u) * 1e6
+let step_mv = (p_after - p_before) * 1e3
+echo "t_rstp_us = $&t_rstp_us"
+echo "step_mv = $&step_mv"
+
+* kept as text, because the operating point below starts a plot of its own
+set vcm_release = "$&vcm_release"
+set cin_release = "$&bus_release - $&p_release"
+
+* settled state with pd low, and the gain there at 1 MHz
+op
+let vcm_v = v(vcm)
+let tone_v = {{ "%g" | format(tone_v) }}
+{% for channel in range(4) %}
+let dc_out{{ channel }}_v = v(out{{ channel }})
+{% endfor %}
+print vcm_v tone_v {% for channel in range(4) %}dc_out{{ channel }}_v {% endfor %}> startup_final.txt
+let vcm_err_mv = ($vcm_release - vcm_v) * 1e3
+let cin_err_mv = ($cin_release - (v(level0) - v(xamp0.p))) * 1e3
+echo "vcm_err_mv = $&vcm_err_mv"
+echo "cin_err_mv = $&cin_err_mv"
+
+ac lin 1 1meg 1meg
+{% for channel in range(4) %}
+let gain_out{{ channel }} = mag(v(out{{ channel }}) / v(bus{{ channel }}))
+{% endfor %}
+print {% for channel in range(4) %}gain_out{{ channel }} {% endfor %}>> startup_final.txt
+.endc
+
+.end
