@@ -85,12 +85,12 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - A plain RC one-shot charges its delay node through the resistor that sets the delay. After a pd pulse of 1 us the node stays below threshold, so the block is released without a reset. A testbench that starts from a full power-down never sees this.
      - serious
      - The case is right for a plain RC delay. The wake study gives no reset pulse at all after pd pulses from 1 us down to 30 ns. With a switch that sets the delay nodes while pd is high (time constant at most 10 ns), and a pulse of at least 0.1 us on the same switches for every sp edge, rstp and rstn keep their full 1.80 and 2.10 us after pulses down to 0.1 us, and 1.68 and 1.96 us after 30 ns. The start-up testbench adds a release after a pd pulse of 1 us from the running block.
-     - The wake study. The wake and the start-up testbench are not built yet (``readout:spec:startup``).
+     - The wake study, and the wake's own testbench (wake_pulse), which releases the drawn wake after a full power-down and after pd pulses of 1 us and 30 ns at every corner. In ``signoff sim signoff/readout.toml wake_pulse`` at commit 3aa421c rstp falls after the 30 ns pulse at 0.991 to 1.000 times its fall after a full power-down (row wake_short, 0.9 to 1.1). The start-up testbench that releases the amplifiers after a 1 us pulse is not in the sign-off yet (``readout:spec:startup``).
    * - 12
      - An NMOS rstp switch driven from vdd has almost no gate drive at vcm. With vcm at 0.60 to 0.64 V at ss_cold, a 1/0.13 um switch is 2.9 to 16 MOhm against 6.3 kOhm at tt. Sized for tt, it leaves about 0.26 V on Cin and the output about 150 mV off at 5 us. Sized for ss_cold, its release injects 9 to 12 mV onto the positive gate. A bare rstn switch spreads from 4.7 kOhm at ff_cold to 70 to 165 kOhm at ss_cold.
      - serious
      - Both resets are transmission gates with equal NMOS and PMOS widths, each PMOS in its own well at the gate's level. dinar takes each gate as the narrowest whose on-resistance at vcm stays under its limit at every corner, which ss_cold decides. The rstp gate (15/0.13 um) has 2757 Ohm at ss_cold against its limit of 3000 Ohm. The rstn path is a 12 kOhm rppd in series with a gate (85/0.13 um) of 487 Ohm at ss_cold, under its limit of 500 Ohm.
-     - The amp netlist carries both gates and the amp layout draws them, right of Cin. The amp_pm_rst row of the amp_loop testbench runs the reset loop through the extracted rstn gate and the 12 kOhm rppd at every corner (finding 14). The gates are sized and simulated with vcm at 0.575 V only, because the bias cell that makes vcm is not built (``dinar:cell:bias``). The residual on Cin at the fall of rstp and the step that the gate's release injects belong to the start-up testbench, which is not built, nor is the wake that drives the gates (``readout:spec:startup``, ``dinar:cell:wake``).
+     - The amp netlist carries both gates and the amp layout draws them, right of Cin. The amp_pm_rst row of the amp_loop testbench runs the reset loop through the extracted rstn gate and the 12 kOhm rppd at every corner (finding 14). The gates are sized and simulated with vcm at 0.575 V only, because the bias cell that makes vcm is not built (``dinar:cell:bias``). The residual on Cin at the fall of rstp and the step that the gate's release injects belong to the start-up testbench, which is not in the sign-off yet (``readout:spec:startup``). The wake that drives the gates is built.
    * - 13
      - The header cannot both drop under 10 mV at 1 mA and leak under 1 uA. A 100/0.5 um PMOS leaks 0.12 uA at ff_hot but drops 112 mV at 0.95 mA at ss_hot. A 100/0.13 um one drops 29 mV but leaks 1.21 uA, and a 10 mV drop at the best length needs about 1030 um, which leaks 1.27 uA.
      - serious
@@ -115,7 +115,7 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - An RC delay spreads about 1.54 times between ff_cold and ss_hot, against the 1.33 times of a 1.5 to 2.0 us window, so rstp falls near 2.3 us at ss_hot and start-up nears 4.6 us.
      - minor
      - The start-up budget is 4.6 us (readout architecture, Budgets), and the wake's delays are kept as short as the settling of the bias lines allows.
-     - Not built yet. The wake and the startup row are pending (``dinar:cell:wake``, ``readout:spec:startup``).
+     - The wake's own rows (wake_rstp, 1.5 to 2.3 us at every corner, and the stretch row wake_rstp_typical, at most 2.0 us at tt) in ``signoff sim signoff/readout.toml wake_pulse`` at commit 3aa421c. After a full power-down rstp falls 1.559 us after pd at ff_cold and 2.035 us at ss_hot, a spread of 1.31 times, with a skewed detector whose trip moves with the supply. Timed from an sp edge it falls as late as 2.218 us at ss_hot. The start-up row that the budget serves is still pending (``readout:spec:startup``).
    * - 18
      - Rb is about 6 mm of rppd with 0.6 pF spread along it. At 1 MHz the spread capacitance makes it as noisy as a much smaller resistor, which the kit's model, with its capacitance lumped at the ends, does not show.
      - minor
