@@ -7,6 +7,7 @@ import yaml
 from dinar import detector, equations, gmid, kit, predict
 from dinar.cells import SizeError
 from dinar.cells.amp.sizing import amplifier as amp_sizing
+from dinar.cells.bias.sizing import bias as bias_sizing
 from dinar.cells.input_pair.sizing import input_pair, pair_step_um
 from dinar.cells.ota.sizing import geometry as ota_geometry
 from dinar.cells.wake.sizing import wake as wake_sizing
@@ -260,6 +261,7 @@ def size(spec, tables=None, gmid_folder="build/gmid"):
     ota_geometry(sizes)
     amp_sizing(sizes, tables, corners)
     wake_sizing(sizes, tables, corners)
+    bias_sizing(sizes, tables, corners)
     sizes["predictions"] = predict.all_corners(sizes, tables, corners, diode)
     start = from_start(spec)
     sizes["start_predictions"] = predict.all_corners(start, tables, corners, diode)

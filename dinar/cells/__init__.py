@@ -5,7 +5,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 
 # in build order, every cell after the cells it holds
-CELLS = ("input_pair", "ota", "amp", "wake")
+CELLS = ("input_pair", "ota", "amp", "wake", "bias")
 # the cells that each one places
 SUBCELLS = {"ota": ("input_pair",), "amp": ("ota",)}
 

@@ -75,14 +75,6 @@ proc trunk_at {x} {
     return [list $x [expr {$x + $trunk_width}]]
 }
 
-proc centre {span} {
-    return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
-}
-
-proc vertical {span y0 y1 layer} {
-    rect [lindex $span 0] [expr {min($y0, $y1)}] [lindex $span 1] [expr {max($y0, $y1)}] $layer
-}
-
 # via1 from a ring's inner edge to a rail in the gap beside the row
 proc ring_tie {ring_edge direction ya yb} {
     global gap via_size
@@ -97,28 +89,6 @@ proc strip_tie {x strip_y y} {
     via $x $strip_y $via_size $via_size via1
     rect [expr {$x - $via_size / 2.0}] [expr {min($strip_y, $y) - $via_size / 2.0}] \
         [expr {$x + $via_size / 2.0}] [expr {max($strip_y, $y) + $via_size / 2.0}] metal2
-}
-
-# The generator's lower gate strap on a single finger is short of the Metal1 area (M1.d), so
-# it is widened outwards.
-proc single_strap {geometry x0 y0} {
-    global contact_size
-    set xc [finger_x $geometry $x0 0]
-    set half [expr {[dict get $geometry pitch] / 2.0}]
-    set yc [expr {$y0 + [dict get $geometry pad_bottom]}]
-    rect [expr {$xc - $half}] [expr {$yc - $contact_size}] [expr {$xc + $half}] [expr {$yc + $contact_size / 2.0}] metal1
-}
-
-# A row in a tap ring; a PMOS also gets its NWell. Returns the ring's outer box.
-proc ringed {geometry x0 y0 fingers device} {
-    global NW_e
-    set layer [expr {$device eq "pmos" ? "nsc" : "psc"}]
-    set ring [row_taps $geometry $x0 $y0 [row_width $geometry $fingers] 1 $layer]
-    if {$device eq "pmos"} {
-        lassign $ring rx0 ry0 rx1 ry1
-        rect [expr {$rx0 - $NW_e}] [expr {$ry0 - $NW_e}] [expr {$rx1 + $NW_e}] [expr {$ry1 + $NW_e}] nwell
-    }
-    return $ring
 }
 
 # row origin whose tap ring tops out at y

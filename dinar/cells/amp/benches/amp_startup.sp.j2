@@ -5,13 +5,14 @@ amp_startup: release of four amplifiers from power-down, with the bias cell and 
 {% set tone_v = 3e-3 %}
 {% set noise_step = 10e-9 %}
 
-.option rshunt=1e12
+* Trapezoidal integration stopped on a too small step at the fall of pd at ss_cold.
+.option rshunt=1e12 method=gear
 
 * supplies and control
 * pd is high until 1 us and again from 15 us to 16 us; its dc value is the settled state
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
-vpd pd 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 15u 0 15.002u {vdd} 16u {vdd} 16.002u 0)
+vpd pd 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 15u 0 15.01u {vdd} 16u {vdd} 16.01u 0)
 vsp sp 0 dc {vdd}
 iref 0 iref dc {{ "%g" | format(design.iref_ua * 1e-6) }}
 
