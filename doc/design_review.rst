@@ -59,8 +59,8 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
    * - 9
      - A vcm line fed from a 10 uA branch cannot charge the four Cin (about 10 pC) within rstp, so a vcm error is held at the release as well.
      - major
-     - vcm is buffered.
-     - The start-up testbench prints vcm_err_mv at the fall of rstp. Not built yet (``readout:spec:startup``).
+     - vcm is buffered. In the bias cell a 160/0.5 um source follower at about 40 uA drives the vcm line of the four amplifiers.
+     - The bias cell's testbench (bias_op) with four amplifiers on its lines gives vcm and the bias line settled within 0.54 to 0.92 us of pd falling over the corners, against the 1.0 us budget (stretch row bias_settle, signoff run at commit 14c5048). The amplifiers' start-up testbench prints vcm_err_mv at the fall of rstp, and its schematic runs gave 1.9 to 10 mV. That testbench is not in the sign-off yet, for time (``readout:spec:amp_startup``), nor is the readout's (``readout:spec:startup``).
    * - 10
      - The Rx and Cfilt branch shunts the diode above the Cfilt corner and costs 1.4 to 1.9 dB of the response from the detector to the output. An amplifier of 3 MHz then gives only about 2.2 MHz from the detector.
      - minor
