@@ -9,14 +9,12 @@ import sys
 from pathlib import Path
 
 import pytest
-import yaml
 
 from dinar import gmid, kit, ngspice, render, spec
 from dinar.cells import SizeError
 from dinar.cells.amp import noise_groups, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "build" / "sizes.yaml"
 GMID = ROOT / "build" / "gmid"
 CASES = ROOT / "tests" / "cases" / "amp"
 
@@ -30,13 +28,6 @@ SS_COLD = ("at ss_cold the tables give 487 Ohm and ngspice 337 Ohm, 1.44 times l
            "is the secant at 25 mV, and 1.15 times more because it is interpolated linearly between "
            "0.55 and 0.6 V")
 ELEMENTS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "ota")
-
-
-@pytest.fixture(scope="module")
-def sizes():
-    if not SIZES.exists():
-        pytest.fail("build/sizes.yaml is missing; run make")
-    return yaml.safe_load(SIZES.read_text())
 
 
 @pytest.fixture(scope="module")

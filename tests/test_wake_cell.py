@@ -2,21 +2,12 @@ import re
 from pathlib import Path
 
 import pytest
-import yaml
 
 from dinar import kit, render
 from dinar.cells.wake import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "build" / "sizes.yaml"
 ELEMENTS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
-
-
-@pytest.fixture(scope="module")
-def sizes():
-    if not SIZES.exists():
-        pytest.fail("build/sizes.yaml is missing; run make")
-    return yaml.safe_load(SIZES.read_text())
 
 
 @pytest.fixture(scope="module")
