@@ -48,14 +48,19 @@ def device(w_um, l_um):
     return {"w_um": w_um, "l_um": l_um, "fingers": fingers(w_um)}
 
 
-def _drive(table, vgs, vsb):
-    """Gate drive left after the body effect, with the threshold's rise carried on linearly past the table."""
-    top = table.body[SWITCH_L_UM][-1]["vsb_v"]
+def body_shift(table, l_um, vsb):
+    """Threshold rise from the source-bulk voltage, carried on linearly past the body table."""
+    points = table.body[min(table.lengths, key=lambda length: abs(math.log(length / l_um)))]
+    top, below = points[-1]["vsb_v"], points[-2]["vsb_v"]
     if vsb <= top:
-        return vgs - table.vth_shift(SWITCH_L_UM, vsb)
-    below = table.body[SWITCH_L_UM][-2]["vsb_v"]
-    high, low = table.vth_shift(SWITCH_L_UM, top), table.vth_shift(SWITCH_L_UM, below)
-    return vgs - high - (high - low) / (top - below) * (vsb - top)
+        return table.vth_shift(l_um, vsb)
+    high, low = table.vth_shift(l_um, top), table.vth_shift(l_um, below)
+    return high + (high - low) / (top - below) * (vsb - top)
+
+
+def _drive(table, vgs, vsb):
+    """Gate drive left after the body effect."""
+    return vgs - body_shift(table, SWITCH_L_UM, vsb)
 
 
 def gate_ohm(tables, corner, w_um, level_v):

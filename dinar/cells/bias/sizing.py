@@ -2,7 +2,7 @@ import math
 
 from dinar import kit, predict
 from dinar.cells import SizeError
-from dinar.cells.amp.sizing import FINGER_UM, device
+from dinar.cells.amp.sizing import FINGER_UM, body_shift, device
 from dinar.gmid import GmidError
 
 NMOS = "sg13_lv_nmos"
@@ -109,16 +109,6 @@ def _table(tables, device_name, corner):
         return tables[(device_name, corner["name"])]
     except KeyError:
         raise SizeError(f"no gm/ID table of {device_name} at {corner['name']}; run make gmid") from None
-
-
-def body_shift(table, l_um, vsb):
-    """Threshold rise from the source-bulk voltage, carried on linearly past the body table."""
-    points = table.body[min(table.lengths, key=lambda length: abs(math.log(length / l_um)))]
-    top, below = points[-1]["vsb_v"], points[-2]["vsb_v"]
-    if vsb <= top:
-        return table.vth_shift(l_um, vsb)
-    high, low = table.vth_shift(l_um, top), table.vth_shift(l_um, below)
-    return high + (high - low) / (top - below) * (vsb - top)
 
 
 def diode_vgs(table, size, id_ua, vsb):
