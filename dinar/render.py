@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 
@@ -9,13 +10,16 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 
 def environment():
-    return jinja2.Environment(
+    found = jinja2.Environment(
         loader=jinja2.FileSystemLoader([TEMPLATES, cell_list.FOLDER]),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+    # a testbench that sizes a source from a spectrum needs the sine
+    found.filters["sin"] = math.sin
+    return found
 
 
 def render(template, target, **values):

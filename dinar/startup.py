@@ -32,9 +32,10 @@ STRIDE_POINTS = POINTS_PER_CYCLE // 4
 TOLERANCE = 0.01
 OUTPUT_SWING_V = 0.2
 
-# Points further apart than this are refused, because linear interpolation between them would
-# lower a fitted amplitude by (pi f step)^2 / 3, 0.03% at 10 ns and 0.8% at 50 ns.
-LARGEST_STEP_S = 10e-9
+# Points further apart than this are refused. The fits' grid is read off the run by cubic
+# interpolation, which moves the fitted amplitude of a 1 MHz tone by under 0.01% at 40 ns, where
+# straight lines between the points would lower it by (pi f step)^2 / 3, 0.5%.
+LARGEST_STEP_S = 40e-9
 
 
 class StartupError(Exception):
@@ -187,6 +188,22 @@ def releases(path, time, pd):
     return found
 
 
+# values at the given times by cubic Hermite interpolation, with each point's slope from it and its
+# two neighbours, and the end points' from their one neighbour; it passes through every point
+def resample(time, values, at):
+    widths = np.diff(time)
+    secants = np.diff(values) / widths
+    slopes = np.empty_like(values)
+    slopes[1:-1] = (secants[:-1] * widths[1:] + secants[1:] * widths[:-1]) / (widths[:-1] + widths[1:])
+    slopes[0], slopes[-1] = secants[0], secants[-1]
+
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    width = widths[index]
+    s = (at - time[index]) / width
+    return ((1 + 2 * s) * (1 - s) ** 2 * values[index] + s * (1 - s) ** 2 * width * slopes[index]
+            + s ** 2 * (3 - 2 * s) * values[index + 1] - s ** 2 * (1 - s) * width * slopes[index + 1])
+
+
 # centre from pd's fall, DC and amplitude of every window wholly within the release
 def fits(time, values, release):
     step = 1 / (TONE_HZ * POINTS_PER_CYCLE)
@@ -194,7 +211,7 @@ def fits(time, values, release):
     count = int(math.floor(release.span / step + 1e-6))
 
     # one sample in the middle of each step, so a window is symmetric about its centre
-    samples = np.interp(release.fall + step * (np.arange(count) + 0.5), time, values)
+    samples = resample(time, values, release.fall + step * (np.arange(count) + 0.5))
 
     # The fit takes a slope as well, because a settling DC is a ramp across the window. Without it
     # the ramp leaks into the sine by 2 slope / omega, which is 4% of the amplitude while the DC of

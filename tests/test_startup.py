@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dinar import ngspice, startup
+from dinar import ngspice, render, startup
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "startup"
@@ -162,6 +163,52 @@ def test_amplitude_limit(tmp_path, residual, expected):
 
 
 # Against a hand calculation
+
+def sine_on_steps(largest, seed=3):
+    # 14 us of a 1 MHz tone on the level of vcm, on steps drawn between a fifth of largest and largest
+    steps = np.random.default_rng(seed).uniform(0.2, 1.0, int(14e-6 / (0.2 * largest)) + 1) * largest
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= 14e-6]
+
+
+def test_cubic_resampling_against_hand_calculation():
+    # Straight lines between points h apart lower a sine's amplitude by (pi f h)^2 / 3, 0.53% at
+    # 40 ns, so a tone at its final amplitude would read half the 1% tolerance low. The cubic
+    # keeps every window's amplitude within 0.01% at steps up to 40 ns, at eight phases.
+    largest = startup.LARGEST_STEP_S
+    hand = (math.pi * startup.TONE_HZ * largest) ** 2 / 3
+    assert hand == pytest.approx(0.0053, abs=0.0001)
+    time = sine_on_steps(largest)
+    release = startup.Release(0.0, time[-1])
+    for phase in np.linspace(0, 2 * math.pi, 9)[:-1]:
+        values = VCM + AMPLITUDE * np.sin(2 * math.pi * startup.TONE_HZ * time + phase)
+        _, dc, amplitude = startup.fits(time, values, release)
+        assert np.max(np.abs(amplitude / AMPLITUDE - 1)) < 1e-4
+        assert np.max(np.abs(dc / VCM - 1)) < 1e-5
+
+    # Straight lines on the same points lose what the hand calculation gives for their steps: with
+    # steps spread evenly from 0.2 to 1 times the largest, and each weighted by its length, the
+    # mean square step is (1 - 0.2^4) / (4 * 0.8 * 0.6) = 0.52 of the largest's.
+    grid = 5e-9 * (np.arange(2800) + 0.5)
+    tone = AMPLITUDE * np.sin(2 * math.pi * startup.TONE_HZ * grid)
+    lines = np.interp(grid, time, VCM + AMPLITUDE * np.sin(2 * math.pi * startup.TONE_HZ * time)) - VCM
+    loss = 1 - np.dot(lines, tone) / np.dot(tone, tone)
+    assert loss == pytest.approx(0.52 * hand, rel=0.1)
+
+
+@pytest.mark.parametrize("spacing, refused", [(40e-9, False), (41e-9, True)])
+def test_largest_step(tmp_path, spacing, refused):
+    time = np.arange(0, 30e-6, spacing)
+    columns = []
+    for values in [np.full_like(time, VDD)] + [np.full_like(time, VCM)] * 4:
+        columns += [time, values]
+    np.savetxt(tmp_path / startup.WAVE, np.column_stack(columns), fmt="% .8e")
+    if refused:
+        with pytest.raises(startup.StartupError, match="ns apart"):
+            startup.read_wave(tmp_path / startup.WAVE)
+    else:
+        assert len(startup.read_wave(tmp_path / startup.WAVE)[0]) == len(time)
+
 
 def test_first_order_step_against_hand_calculation(tmp_path):
     # The output rises from 0 V to its final DC with tau = 1 us at every tone phase. Its error is
@@ -350,3 +397,40 @@ def test_a_single_release_fails(tmp_path):
     write_final(tmp_path)
     with pytest.raises(startup.StartupError, match="pd falls 1 times"):
         measure(tmp_path)
+
+
+# The testbench as rendered
+
+@pytest.fixture(scope="module")
+def deck(sizes, tmp_path_factory):
+    written = render.cell("amp", sizes, tmp_path_factory.mktemp("amp"))
+    return next(path for path in written if path.name == "amp_startup.sp").read_text()
+
+
+def test_deck_noise_sources(deck, sizes):
+    # Four Gaussian sources, each a level held for its step, whose density at 1 MHz, the tone's,
+    # is the noise budget: held levels of sigma have 2 sigma^2 step sinc^2(f step)
+    found = re.findall(r"^vnoise\d \S+ \S+ dc 0 trrandom\(2 (\S+) 0 (\S+) 0\)$", deck, re.M)
+    assert len(found) == 4
+    for step, sigma in found:
+        x = math.pi * startup.TONE_HZ * float(step)
+        at_tone = float(sigma) * math.sqrt(2 * float(step)) * math.sin(x) / x
+        assert at_tone == pytest.approx(sizes["budgets"]["noise_nv"] * 1e-9, rel=1e-4)
+        # and towards DC no more than 10% denser
+        assert 1 < x / math.sin(x) < 1.1
+
+
+def test_deck_noise_steps_stay_off_the_corners_of_pd(deck):
+    step = float(re.search(r"trrandom\(2 (\S+) ", deck).group(1))
+    pwl = re.search(r"^vpd pd 0 dc 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    corners = [float(word.rstrip("u")) * 1e-6 for word in pwl[0::2] if word != "0"]
+    assert len(corners) == 6
+    for corner in corners:
+        nearest = round(corner / step) * step
+        assert abs(corner - nearest) >= 5e-9, corner
+
+
+def test_deck_steps_within_what_the_fits_allow(deck):
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    assert float(tran.group(3)) <= startup.LARGEST_STEP_S
+

@@ -388,10 +388,18 @@ dict for {key heights} $reached {
 foreach net {vss vdd} kind {nmos pmos} {
     dict lappend extent $net $box_x0($kind) $box_x1($kind)
 }
+# A net whose lanes all stand in one column gets a track long enough for the Metal2 area (M2.d).
+set track_least [expr {ceil($M2_d / $lane / 0.01) * 0.01}]
 dict for {net xs} $extent {
     set y [dict get $track $net]
-    rect [expr {[tcl::mathfunc::min {*}$xs] - $lane / 2.0}] [expr {$y - $lane / 2.0}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + $lane / 2.0}] [expr {$y + $lane / 2.0}] metal2
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $lane / 2.0}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $lane / 2.0}]
+    set short [expr {$track_least - ($x1 - $x0)}]
+    if {$short > 0} {
+        set x0 [expr {$x0 - $short / 2.0}]
+        set x1 [expr {$x1 + $short / 2.0}]
+    }
+    rect $x0 [expr {$y - $lane / 2.0}] $x1 [expr {$y + $lane / 2.0}] metal2
 }
 
 # vss and vdd tracks stitched to the ring segments under them

@@ -3,16 +3,36 @@ amp_startup: release of four amplifiers from power-down, with the bias cell and 
 {% set design = sizes.design %}
 {% set cload = "%g" | format(design.cload_pf * 1e-12) %}
 {% set tone_v = 3e-3 %}
-{% set noise_step = 10e-9 %}
+{% set tone_hz = 1e6 %}
+{# pd's corners in us: high until 1 us and again from 15 us to 16 us, with 10 ns edges #}
+{% set pd_corners_us = [1.0, 1.01, 15.0, 15.01, 16.0, 16.01] %}
+{# The bus noise is a random level held for noise_step, drawn from the run's seed (trrandom),
+   so that a run repeats: trnoise draws anew in every run, and its figure moved by a window
+   between runs. Held levels have the density 2 sigma^2 step sinc^2(f step), and sigma is set so
+   that it meets the budget at the 1 MHz of the tone, where the amplitude fits look; towards DC,
+   where the DC fits look, it is 6.5% denser. Each change of level costs the run a few steps:
+   with a step of 97 ns they made over half of the extracted run's points at tt, and with 10 ns
+   the run took nearly three times as long. The step is kept at least 5 ns off pd's corners,
+   which a test holds, because a noise breakpoint on a corner of pd stopped runs at tt and
+   ss_cold on a too small step at 1 us. #}
+{% set noise_step = 194e-9 %}
+{% set noise_x = 3.141592653589793 * tone_hz * noise_step %}
+{% set noise_sigma = sizes.budgets.noise_nv * 1e-9 / (2 * noise_step) ** 0.5 * noise_x / (noise_x | sin) %}
+{# The fits read the waveform by cubic interpolation, which allows points up to 40 ns apart #}
+{% set largest_step = 40e-9 %}
 
-* Trapezoidal integration stopped on a too small step at the fall of pd at ss_cold.
-.option rshunt=1e12 method=gear
+* Trapezoidal integration stopped on a too small step at the fall of pd at ss_cold. With gear and
+* the default abstol of 1 pA, runs at tt and ss_cold, on the schematic and on the extracted cells,
+* still stopped there, and 100 pA ran them through. It moved the fitted DC of a run at tt by at
+* most 0.04 mV and its amplitude by under 0.001%.
+.option rshunt=1e12 method=gear abstol=1e-10
 
 * supplies and control
 * pd is high until 1 us and again from 15 us to 16 us; its dc value is the settled state
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
-vpd pd 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 15u 0 15.01u {vdd} 16u {vdd} 16.01u 0)
+{% set c = pd_corners_us %}
+vpd pd 0 dc 0 pwl(0 {vdd} {{ c[0] }}u {vdd} {{ c[1] }}u 0 {{ c[2] }}u 0 {{ c[3] }}u {vdd} {{ c[4] }}u {vdd} {{ c[5] }}u 0)
 vsp sp 0 dc {vdd}
 iref 0 iref dc {{ "%g" | format(design.iref_ua * 1e-6) }}
 
@@ -20,13 +40,14 @@ xbias iref pd bias vcm rowbias vdd 0 bias
 xwake pd sp rstp rstn vdd 0 wake
 
 * The bus noise has the density of the amplifier's noise budget, a little above what the noise
-* testbench measures at its worst corner, so each fit sees at least the scatter of the readout.
+* testbench measures at its worst corner, so each fit sees at least the scatter of the readout:
+* Gaussian levels held for the step, of sigma = density / sqrt(2 step) / sinc(1 MHz step).
 {% for channel in range(4) %}
 
 * channel {{ channel }}, tone at {{ 90 * channel }} degrees
 bbus{{ channel }} level{{ channel }} 0 v={{ bench.by_temperature("bus_v") }}
 vtone{{ channel }} tone{{ channel }} level{{ channel }} dc 0 ac 1 sin(0 {{ "%g" | format(tone_v) }} 1meg 0 0 {{ 90 * channel }})
-vnoise{{ channel }} bus{{ channel }} tone{{ channel }} dc 0 trnoise({{ "%g" | format(sizes.budgets.noise_nv * 1e-9 / (2 * noise_step) ** 0.5) }} {{ "%g" | format(noise_step) }} 0 0)
+vnoise{{ channel }} bus{{ channel }} tone{{ channel }} dc 0 trrandom(2 {{ "%g" | format(noise_step) }} 0 {{ "%g" | format(noise_sigma) }} 0)
 xamp{{ channel }} bus{{ channel }} out{{ channel }} vcm bias pd rstp rstn vdda vdd 0 amp
 cload{{ channel }} out{{ channel }} 0 {{ cload }}
 {% endfor %}
@@ -34,27 +55,32 @@ cload{{ channel }} out{{ channel }} 0 {{ cload }}
 .control
 set num_threads=1
 
-tran 10n 30u 0 10n
+tran 10n 30u 0 {{ "%g" | format(largest_step) }}
 wrdata startup_wave.txt v(pd) v(out0) v(out1) v(out2) v(out3)
 
-* levels at the first fall of rstp
+* Levels at the first fall of rstp. A run in which rstp never falls, as with a wake that gives no
+* pulse, prints none of them, and its outputs are judged from the waveforms alone.
 let half = v(vdd)[0] / 2
+let rstp_fall = 0
 meas tran rstp_fall when v(rstp)=$&half fall=1
-meas tran vcm_release find v(vcm) at=$&rstp_fall
-meas tran bus_release find v(bus0) at=$&rstp_fall
-meas tran p_release find v(xamp0.p) at=$&rstp_fall
-let before = rstp_fall - 20n
-let after = rstp_fall + 100n
-meas tran p_before find v(xamp0.p) at=$&before
-meas tran p_after find v(xamp0.p) at=$&after
-let t_rstp_us = (rstp_fall - 1u) * 1e6
-let step_mv = (p_after - p_before) * 1e3
-echo "t_rstp_us = $&t_rstp_us"
-echo "step_mv = $&step_mv"
-
-* kept as text, because the operating point below starts a plot of its own
-set vcm_release = "$&vcm_release"
-set cin_release = "$&bus_release - $&p_release"
+if rstp_fall > 0
+  meas tran vcm_release find v(vcm) at=$&rstp_fall
+  meas tran bus_release find v(bus0) at=$&rstp_fall
+  meas tran p_release find v(xamp0.p) at=$&rstp_fall
+  let before = rstp_fall - 20n
+  let after = rstp_fall + 100n
+  meas tran p_before find v(xamp0.p) at=$&before
+  meas tran p_after find v(xamp0.p) at=$&after
+  let t_rstp_us = (rstp_fall - 1u) * 1e6
+  let step_mv = (p_after - p_before) * 1e3
+  echo "t_rstp_us = $&t_rstp_us"
+  echo "step_mv = $&step_mv"
+  * kept as text, because the operating point below starts a plot of its own
+  set vcm_release = "$&vcm_release"
+  set cin_release = "$&bus_release - $&p_release"
+else
+  echo "rstp never falls"
+end
 
 * settled state with pd low, and the gain there at 1 MHz
 op
@@ -64,10 +90,12 @@ let tone_v = {{ "%g" | format(tone_v) }}
 let dc_out{{ channel }}_v = v(out{{ channel }})
 {% endfor %}
 print vcm_v tone_v {% for channel in range(4) %}dc_out{{ channel }}_v {% endfor %}> startup_final.txt
-let vcm_err_mv = ($vcm_release - vcm_v) * 1e3
-let cin_err_mv = ($cin_release - (v(level0) - v(xamp0.p))) * 1e3
-echo "vcm_err_mv = $&vcm_err_mv"
-echo "cin_err_mv = $&cin_err_mv"
+if $?vcm_release
+  let vcm_err_mv = ($vcm_release - vcm_v) * 1e3
+  let cin_err_mv = ($cin_release - (v(level0) - v(xamp0.p))) * 1e3
+  echo "vcm_err_mv = $&vcm_err_mv"
+  echo "cin_err_mv = $&cin_err_mv"
+end
 
 ac lin 1 1meg 1meg
 {% for channel in range(4) %}
