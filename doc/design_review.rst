@@ -40,7 +40,7 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - The planted pd_release_open fault can pass or crash the run. A settling time judged against the run's own end calls a dead amplifier settled, and a net left with only gates on it has no operating point.
      - serious
      - t_settle_us prints the run length when the final state is not a working amplifier (amplitude outside the gain row or DC outside the output range), and the testbenches set a large rshunt. The final DC is taken from an operating point (second review case 2).
-     - The fault run and a unit test of the start-up measurement on a dead waveform. Neither is built yet (``dinar:faults:pd_release_open``, ``dinar:startup_measurement``).
+     - The planted fault pd_release_open, a [[fault]] entry that must fail spec:amp_startup, and the unit tests of the start-up measurement on a dead amplifier (``tests/test_startup.py``). Under the fault rstp never falls, the deck prints no figure taken at its fall, and every output prints its release's length, 14 us, against 4.5 us without the fault (schematic run at tt, row readout description, Planted fault pd_release_open).
    * - 6
      - Shorting Rx may not break the chain ratio. Start-up caps Cfilt near 30 pF, where Rx and Cfilt cut the mirror noise only 1.5 times, so the short moves the ratio at ss_cold from about 1.19 to 1.24, under the 1.3 limit.
      - serious for the fault, not for the design
@@ -60,7 +60,7 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - A vcm line fed from a 10 uA branch cannot charge the four Cin (about 10 pC) within rstp, so a vcm error is held at the release as well.
      - major
      - vcm is buffered. In the bias cell a 160/0.5 um source follower at about 40 uA drives the vcm line of the four amplifiers.
-     - The bias cell's testbench (bias_op) with four amplifiers on its lines gives vcm and the bias line settled within 0.54 to 0.92 us of pd falling over the corners, against the 1.0 us budget (stretch row bias_settle, signoff run at commit 14c5048). The amplifiers' start-up testbench prints vcm_err_mv at the fall of rstp, and its schematic runs gave 1.9 to 10 mV. That testbench is not in the sign-off yet, for time (``readout:spec:amp_startup``), nor is the readout's (``readout:spec:startup``).
+     - The bias cell's testbench (bias_op) with four amplifiers on its lines gives vcm and the bias line settled within 0.54 to 0.92 us of pd falling over the corners, against the 1.0 us budget (stretch row bias_settle, signoff run at commit 14c5048). The amplifiers' start-up testbench prints vcm_err_mv at the fall of rstp: -0.06 to 1.44 mV over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells. The readout's start-up testbench is not built yet (``readout:spec:startup``).
    * - 10
      - The Rx and Cfilt branch shunts the diode above the Cfilt corner and costs 1.4 to 1.9 dB of the response from the detector to the output. An amplifier of 3 MHz then gives only about 2.2 MHz from the detector.
      - minor
@@ -75,22 +75,22 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - With rstp already low, the follower makes the negative gate track the tone, and the fall of rstn holds that instant's value on C1. At full gain the sample appears about 16 times larger (about 40 mV for a 3 mV tone) and decays with Rf C2, so start-up takes 6.2 to 7.3 us against 5 us.
      - serious
      - The case is right. The release study gives 6.73 us for the first network, and 6.81 and 6.91 us when the gates are released together or in reverse order. The fix is the scaled network (C1 about 39 pF, C2 about 2.5 pF, Rf C2 at most 0.9 us at every corner, rstn about 12 kOhm), which settles in 4.06 us, or 4.28 us with the wake 0.2 us late, with Rf noise of 1.02 nV/rtHz at 125 C. The suggested fix, Rf alone cut to 0.9 MOhm, settles as fast but raises that noise to 1.61 nV/rtHz.
-     - The release study. The start-up testbench is not built yet (``readout:spec:startup``).
+     - The release study, and the amplifiers' start-up testbench (row amp_startup), which gives 4.5 to 5.0 us over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells. The readout's start-up testbench is not built yet (``readout:spec:startup``).
    * - second review 2
      - The start-up testbench took the output at 15 us as the final DC, while an error left on Cin decays with Rb Cin (about 35 us). A bus that still moves 28 mV after rstp falls would then pass with a true error of over 4% at 5 us.
      - serious
      - The case is right about the measurement, and the size of the miss depends on the network. In the first network Rf (C1 + Cg- + C2) nearly matches Rb (Cin + Cg+), so the error on Cin reaches the output at less than a tenth of its size, and the output settles against the operating point in 5.71 us. In the scaled network it reaches the output at about 0.6 times its size, and the run judged against its value at 15 us reports 4.10 us while the output needs 36.6 us. The final DC is now the output of an operating point with pd low, in the same mode and corner.
-     - The release study with a late bus step. The start-up testbench and the unit test of its measurement are not built yet (``readout:spec:startup``, ``dinar:startup_measurement``).
+     - The release study with a late bus step. The start-up measurement takes the final DC from an operating point and the final amplitude from an ac analysis at it, and its unit tests hold both (``tests/test_startup.py``). The readout's start-up testbench is not built yet (``readout:spec:startup``).
    * - second review 3
      - A plain RC one-shot charges its delay node through the resistor that sets the delay. After a pd pulse of 1 us the node stays below threshold, so the block is released without a reset. A testbench that starts from a full power-down never sees this.
      - serious
      - The case is right for a plain RC delay. The wake study gives no reset pulse at all after pd pulses from 1 us down to 30 ns. With a switch that sets the delay nodes while pd is high (time constant at most 10 ns), and a pulse of at least 0.1 us on the same switches for every sp edge, rstp and rstn keep their full 1.80 and 2.10 us after pulses down to 0.1 us, and 1.68 and 1.96 us after 30 ns. The start-up testbench adds a release after a pd pulse of 1 us from the running block.
-     - The wake study, and the wake's own testbench (wake_pulse), which releases the drawn wake after a full power-down and after pd pulses of 1 us and 30 ns at every corner. In ``signoff sim signoff/readout.toml wake_pulse`` at commit 3aa421c rstp falls after the 30 ns pulse at 0.991 to 1.000 times its fall after a full power-down (row wake_short, 0.9 to 1.1). The start-up testbench that releases the amplifiers after a 1 us pulse is not in the sign-off yet (``readout:spec:startup``).
+     - The wake study, and the wake's own testbench (wake_pulse), which releases the drawn wake after a full power-down and after pd pulses of 1 us and 30 ns at every corner. In ``signoff sim signoff/readout.toml wake_pulse`` at commit 3aa421c rstp falls after the 30 ns pulse at 0.991 to 1.000 times its fall after a full power-down (row wake_short, 0.9 to 1.1). The amplifiers' start-up testbench releases them again after a 1 us pulse, and that second release takes 4.5 to 4.75 us over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells.
    * - 12
      - An NMOS rstp switch driven from vdd has almost no gate drive at vcm. With vcm at 0.60 to 0.64 V at ss_cold, a 1/0.13 um switch is 2.9 to 16 MOhm against 6.3 kOhm at tt. Sized for tt, it leaves about 0.26 V on Cin and the output about 150 mV off at 5 us. Sized for ss_cold, its release injects 9 to 12 mV onto the positive gate. A bare rstn switch spreads from 4.7 kOhm at ff_cold to 70 to 165 kOhm at ss_cold.
      - serious
      - Both resets are transmission gates with equal NMOS and PMOS widths, each PMOS in its own well at the gate's level. dinar takes each gate as the narrowest whose on-resistance at vcm stays under its limit at every corner, which ss_cold decides. The rstp gate (15/0.13 um) has 2757 Ohm at ss_cold against its limit of 3000 Ohm. The rstn path is a 12 kOhm rppd in series with a gate (85/0.13 um) of 487 Ohm at ss_cold, under its limit of 500 Ohm.
-     - The amp netlist carries both gates and the amp layout draws them, right of Cin. The amp_pm_rst row of the amp_loop testbench runs the reset loop through the extracted rstn gate and the 12 kOhm rppd at every corner (finding 14). The gates are sized and simulated with vcm at 0.575 V only, because the bias cell that makes vcm is not built (``dinar:cell:bias``). The residual on Cin at the fall of rstp and the step that the gate's release injects belong to the start-up testbench, which is not in the sign-off yet (``readout:spec:startup``). The wake that drives the gates is built.
+     - The amp netlist carries both gates and the amp layout draws them, right of Cin. The amp_pm_rst row of the amp_loop testbench runs the reset loop through the extracted rstn gate and the 12 kOhm rppd at every corner (finding 14). The gates are sized with vcm at 0.575 V, while the bias cell gives 0.434 to 0.587 V over the corners (``dinar:vcm``). The start-up testbench prints the residual on Cin at the fall of rstp, -3.40 to -0.42 mV, and the step that the gate's release puts on the positive gate, -1.61 to 1.49 mV, over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells.
    * - 13
      - The header cannot both drop under 10 mV at 1 mA and leak under 1 uA. A 100/0.5 um PMOS leaks 0.12 uA at ff_hot but drops 112 mV at 0.95 mA at ss_hot. A 100/0.13 um one drops 29 mV but leaks 1.21 uA, and a 10 mV drop at the best length needs about 1030 um, which leaks 1.27 uA.
      - serious
@@ -104,18 +104,18 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
    * - 15
      - With trnoise, the 1% amplitude test stands only about three sigma above the scatter of its own two-cycle fits. In a Monte Carlo of the fit alone, 2.9% of releases with no settling error were judged unsettled, and one of 16 releases reported about 14 us in 38% of CI runs.
      - major
-     - The readout architecture (Benches) takes the final amplitude from an ac analysis with pd low, as the final DC comes from an operating point, fits over four cycles, and tests the measurement on noise alone with no settling error. The start-up testbench section of the row readout description still gives two-cycle windows and a final amplitude from the run's last two cycles, and must take these rules when the measurement is built.
-     - None yet. The start-up measurement and its unit tests are not built (``dinar:startup_measurement``), nor is the startup row (``readout:spec:startup``).
+     - The readout architecture (Benches) takes the final amplitude from an ac analysis with pd low, as the final DC comes from an operating point, fits over four cycles, and tests the measurement on noise alone with no settling error. The row readout description (Start-up testbench) gives these rules as built.
+     - The start-up measurement (``dinar/startup.py``) fits four cycles and takes the final amplitude from an ac analysis; its unit tests include noise alone with no settling error, judged settled from the first window, and the scatter of a fitted amplitude, 0.105% (``tests/test_startup.py``). The start-up testbench draws its bus noise from the run's seed (trrandom), so a run repeats its figure. The readout's startup row is not built yet (``readout:spec:startup``).
    * - 16
      - CI cannot end within 60 minutes on 2 cores. The stage budgets were written for 8 cores and hold about 200 core-minutes of ngspice, and the revision adds cell-level start-up runs and fault entries.
      - serious
      - The CI budget is counted in core-minutes, at most 100 for the whole run (readout architecture, Build and CI). One start-up run is to be timed before the run count is fixed, and the four tone phases are to run on the four channels of one transient.
-     - .ci/run prints each stage's time, exit status and cores, and closes with the whole run's time and its core-minutes, counted as if every stage kept all cores busy. The run does not check the 100 core-minutes. The timed start-up run waits for the start-up testbench (``readout:spec:startup``). In the signoff run at commit ffa180f on 8 cores, the spec check took 141 s, the faults check 40 s and DRC 11 s.
+     - .ci/run prints each stage's time, exit status and cores, and closes with the whole run's time and its core-minutes, counted as if every stage kept all cores busy. The run does not check the 100 core-minutes. One start-up run on the extracted cells takes 202 to 284 s on one core over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells, and the settings that bring it there are in the row readout description (Start-up testbench). In the signoff run at commit ffa180f on 8 cores, the spec check took 141 s, the faults check 40 s and DRC 11 s.
    * - 17
      - An RC delay spreads about 1.54 times between ff_cold and ss_hot, against the 1.33 times of a 1.5 to 2.0 us window, so rstp falls near 2.3 us at ss_hot and start-up nears 4.6 us.
      - minor
      - The start-up budget is 4.6 us (readout architecture, Budgets), and the wake's delays are kept as short as the settling of the bias lines allows.
-     - The wake's own rows (wake_rstp, 1.5 to 2.3 us at every corner, and the stretch row wake_rstp_typical, at most 2.0 us at tt) in ``signoff sim signoff/readout.toml wake_pulse`` at commit 3aa421c. After a full power-down rstp falls 1.559 us after pd at ff_cold and 2.035 us at ss_hot, a spread of 1.31 times, with a skewed detector whose trip moves with the supply. Timed from an sp edge it falls as late as 2.218 us at ss_hot. The start-up row that the budget serves is still pending (``readout:spec:startup``).
+     - The wake's own rows (wake_rstp, 1.5 to 2.3 us at every corner, and the stretch row wake_rstp_typical, at most 2.0 us at tt) in ``signoff sim signoff/readout.toml wake_pulse`` at commit 3aa421c. After a full power-down rstp falls 1.559 us after pd at ff_cold and 2.035 us at ss_hot, a spread of 1.31 times, with a skewed detector whose trip moves with the supply. Timed from an sp edge it falls as late as 2.218 us at ss_hot. The amplifiers' start-up row, with the drawn wake, gives 4.5 us at tt and both cold corners, 4.75 us at ff_hot and 5.0 us at ss_hot in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells, so the 4.6 us budget is missed at the two hot corners while the 5 us limit is met. The readout's startup row is not built yet (``readout:spec:startup``).
    * - 18
      - Rb is about 6 mm of rppd with 0.6 pF spread along it. At 1 MHz the spread capacitance makes it as noisy as a much smaller resistor, which the kit's model, with its capacitance lumped at the ends, does not show.
      - minor

@@ -138,8 +138,10 @@ echo "idd_pd_ua = $&idd_pd_ua"
 
 * Release from power-down. Each line counts as settled from the last instant before rstp falls
 * at which it is outside its band about the active operating point: bias within 0.3 mV (0.5% of
-* the tails' current), vcm and rowbias within 1 mV.
-tran 2n {{ stop_us }}u
+* the tails' current), vcm and rowbias within 1 mV. Steps of at most 10 ns time each line to
+* 10 ns; at 2 ns the run took 2.3 times as long on the extracted cells, and its settling times at
+* tt and ss_cold differed by at most 0.01 us.
+tran 2n {{ stop_us }}u 0 10n
 let before = time lt {{ pd_fall_us + rstp_us }}e-6
 let t_bias_us = vecmax(time * (abs(v(bias) - $final_bias) gt 0.3e-3) * before) * 1e6 - {{ pd_fall_us }}
 let t_vcm_us = vecmax(time * (abs(v(vcm) - $final_vcm) gt 1e-3) * before) * 1e6 - {{ pd_fall_us }}
