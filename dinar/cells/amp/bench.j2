@@ -26,13 +26,13 @@ v{{ name }}_shift {{ name }}_bias {{ name }}_drain dc 0
 x{{ name }}_reference {{ name }}_drain {{ name }}_bias 0 0 sg13_lv_nmos w={{ "%g" | format(device.w_um) }}u l={{ "%g" | format(device.l_um) }}u ng={{ device.fingers }}
 {%- endmacro %}
 
-{% macro hold(names, tail="xota.tail") %}
+{% macro hold(names, tail="xota.tail", rounds=2) %}
 * Each reference starts diode-connected, which has one operating point, and its drain is then
 * moved to its copy's tail voltage by the source between its gate and drain. A loop that held
 * the drain directly would also settle with the tail and the reference in triode. Each round
 * leaves about a fifteenth of the error before it: in amp_match at tt with seed 1 on the extracted
 * amplifiers, 2.84 mV after one round and 0.18 mV after two.
-repeat 2
+repeat {{ rounds }}
   op
 {% for name in names %}
   let shift = v({{ name }}_bias) - v(x{{ name }}.{{ tail }})

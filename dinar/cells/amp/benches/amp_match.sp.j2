@@ -26,21 +26,21 @@ cload_{{ channel }} out_{{ channel }} 0 {{ cload }}
 .control
 set num_threads=1
 
-{{ bench.hold(channels) }}
-ac dec 20 100k 10meg
+{# One round of the tail hold leaves a few mV between each reference's drain and its tail, the
+   same in both channels, and the difference of their gains does not see it: in this testbench at
+   tt with seed 1 on the extracted amplifiers, one round left 2.84 mV and gave -0.009328 dB, and
+   four rounds left 0.0007 mV and gave -0.009354 dB. #}
+{{ bench.hold(channels, rounds=1) }}
+ac lin 1 1meg 1meg
 
-* gain of each channel at 1 MHz
+* gain of each channel at 1 MHz, and their difference as a vector of its own, because a
+* measure keeps only seven digits and the two gains would lose most of them in the subtraction
 {% for channel in channels %}
 let gain_{{ channel }} = db(v(out_{{ channel }}) / v(bus))
-meas ac gain_{{ channel }}_signal find gain_{{ channel }} at=1e6
-let gain_{{ channel }}_db = gain_{{ channel }}_signal
+let gain_{{ channel }}_db = gain_{{ channel }}
 {% endfor %}
-
-* The difference is measured as its own vector, because a measure keeps only seven digits
-* and the two gains would lose most of them in the subtraction.
 let delta = gain_second - gain_first
-meas ac delta_signal find delta at=1e6
-let gain_delta_db = delta_signal
+let gain_delta_db = delta
 
 {% for name in ("gain_first_db", "gain_second_db", "gain_delta_db") %}
 echo "{{ name }} = $&{{ name }}"

@@ -26,6 +26,9 @@ amp_startup: release of four amplifiers from power-down, with the bias cell and 
 * still stopped there, and 100 pA ran them through. It moved the fitted DC of a run at tt by at
 * most 0.04 mV and its amplitude by under 0.001%.
 .option rshunt=1e12 method=gear abstol=1e-10
+* the ac analysis at the end keeps its operating point as a plot of its own, so that one
+* operating point serves both the final DC and the final gain
+.option keepopinfo
 
 * supplies and control
 * pd is high until 1 us and again from 15 us to 16 us; its dc value is the settled state
@@ -75,33 +78,33 @@ if rstp_fall > 0
   let step_mv = (p_after - p_before) * 1e3
   echo "t_rstp_us = $&t_rstp_us"
   echo "step_mv = $&step_mv"
-  * kept as text, because the operating point below starts a plot of its own
+  * kept as text, because the analyses below start plots of their own
   set vcm_release = "$&vcm_release"
   set cin_release = "$&bus_release - $&p_release"
 else
   echo "rstp never falls"
 end
 
-* settled state with pd low, and the gain there at 1 MHz
-op
+* settled state with pd low: the gain at 1 MHz from an ac analysis, and the DC from the operating
+* point that it solves first, kept as the plot op1
+ac lin 1 1meg 1meg
+{% for channel in range(4) %}
+let gain_out{{ channel }} = mag(v(out{{ channel }}) / v(bus{{ channel }}))
+{% endfor %}
+print {% for channel in range(4) %}gain_out{{ channel }} {% endfor %}> startup_final.txt
+setplot op1
 let vcm_v = v(vcm)
 let tone_v = {{ "%g" | format(tone_v) }}
 {% for channel in range(4) %}
 let dc_out{{ channel }}_v = v(out{{ channel }})
 {% endfor %}
-print vcm_v tone_v {% for channel in range(4) %}dc_out{{ channel }}_v {% endfor %}> startup_final.txt
+print vcm_v tone_v {% for channel in range(4) %}dc_out{{ channel }}_v {% endfor %}>> startup_final.txt
 if $?vcm_release
   let vcm_err_mv = ($vcm_release - vcm_v) * 1e3
   let cin_err_mv = ($cin_release - (v(level0) - v(xamp0.p))) * 1e3
   echo "vcm_err_mv = $&vcm_err_mv"
   echo "cin_err_mv = $&cin_err_mv"
 end
-
-ac lin 1 1meg 1meg
-{% for channel in range(4) %}
-let gain_out{{ channel }} = mag(v(out{{ channel }}) / v(bus{{ channel }}))
-{% endfor %}
-print {% for channel in range(4) %}gain_out{{ channel }} {% endfor %}>> startup_final.txt
 .endc
 
 .end
