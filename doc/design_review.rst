@@ -110,7 +110,7 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - CI cannot end within 60 minutes on 2 cores. The stage budgets were written for 8 cores and hold about 200 core-minutes of ngspice, and the revision adds cell-level start-up runs and fault entries.
      - serious
      - The CI budget is counted in core-minutes, at most 100 for the whole run (readout architecture, Build and CI). One start-up run is to be timed before the run count is fixed, and the four tone phases are to run on the four channels of one transient.
-     - .ci/run prints each stage's time, exit status and cores, and closes with the whole run's time and its core-minutes, counted as if every stage kept all cores busy. The run does not check the 100 core-minutes. One start-up run on the extracted cells takes 202 to 284 s on one core over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 996b0c2, on the extracted cells, and the settings that bring it there are in the row readout description (Start-up testbench). In the signoff run at commit ffa180f on 8 cores, the spec check took 141 s, the faults check 40 s and DRC 11 s.
+     - .ci/run prints each stage's time, exit status and cores, and closes with the whole run's time and its core-minutes, counted as if every stage kept all cores busy. The run does not check the 100 core-minutes. One start-up run on the extracted cells takes 172 to 216 s on one core over the corners in ``signoff sim signoff/readout.toml amp_startup`` at commit 2eced3d, and the settings that bring it there are in the row readout description (Start-up testbench). In the signoff run at commit ffa180f on 8 cores, the spec check took 141 s, the faults check 40 s and DRC 11 s.
    * - 17
      - An RC delay spreads about 1.54 times between ff_cold and ss_hot, against the 1.33 times of a 1.5 to 2.0 us window, so rstp falls near 2.3 us at ss_hot and start-up nears 4.6 us.
      - minor

@@ -23,8 +23,8 @@ amp_startup: release of four amplifiers from power-down, with the bias cell and 
 
 * Trapezoidal integration stopped on a too small step at the fall of pd at ss_cold. With gear and
 * the default abstol of 1 pA, runs at tt and ss_cold, on the schematic and on the extracted cells,
-* still stopped there, and 100 pA ran them through. It moved the fitted DC of a run at tt by at
-* most 0.04 mV and its amplitude by under 0.001%.
+* still stopped there, and 100 pA ran them through. On the schematic at tt with no bus noise, it
+* moved the fitted DC by at most 0.04 mV and the amplitude by under 0.001%.
 .option rshunt=1e12 method=gear abstol=1e-10
 * the ac analysis at the end keeps its operating point as a plot of its own, so that one
 * operating point serves both the final DC and the final gain
