@@ -49,7 +49,7 @@ xwake pd sp rstp rstn vdd 0 wake
 
 * channel {{ channel }}, tone at {{ 90 * channel }} degrees
 bbus{{ channel }} level{{ channel }} 0 v={{ bench.by_temperature("bus_v") }}
-vtone{{ channel }} tone{{ channel }} level{{ channel }} dc 0 ac 1 sin(0 {{ "%g" | format(tone_v) }} 1meg 0 0 {{ 90 * channel }})
+vtone{{ channel }} tone{{ channel }} level{{ channel }} dc 0 ac 1 sin(0 {{ "%g" | format(tone_v) }} {{ "%g" | format(tone_hz) }} 0 0 {{ 90 * channel }})
 vnoise{{ channel }} bus{{ channel }} tone{{ channel }} dc 0 trrandom(2 {{ "%g" | format(noise_step) }} 0 {{ "%g" | format(noise_sigma) }} 0)
 xamp{{ channel }} bus{{ channel }} out{{ channel }} vcm bias pd rstp rstn vdda vdd 0 amp
 cload{{ channel }} out{{ channel }} 0 {{ cload }}
@@ -87,7 +87,7 @@ end
 
 * settled state with pd low: the gain at 1 MHz from an ac analysis, and the DC from the operating
 * point that it solves first, kept as the plot op1
-ac lin 1 1meg 1meg
+ac lin 1 {{ "%g" | format(tone_hz) }} {{ "%g" | format(tone_hz) }}
 {% for channel in range(4) %}
 let gain_out{{ channel }} = mag(v(out{{ channel }}) / v(bus{{ channel }}))
 {% endfor %}
