@@ -10,6 +10,9 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 # the pair's testbench holds both drains this far below the supply
 PAIR_BENCH_DROP_V = 0.53
+# The drain tables stop at 0.8 V. With the bias cell's vcm at ff_hot the second stage's drain sits
+# near 0.88 V, so there it is looked up at the tables' edge.
+STAGE2_VDS_MOST_V = 0.8
 
 # figure, unit and the bench that will measure it
 FIGURES = {
@@ -65,16 +68,25 @@ def _ratio(table, l_um, vgs, vds, part):
         raise PredictError(f"{part}: {error}") from None
 
 
-def operating_points(sizes, tables, corner):
+def bias_vcm(sizes, corner):
+    """The vcm that the sized bias cell gives at one corner."""
+    try:
+        return sizes["bias"]["corners"][corner["name"]]["vcm_v"]
+    except KeyError:
+        raise PredictError(f"the sizes hold no vcm of the bias cell at {corner['name']}; run make") from None
+
+
+def operating_points(sizes, tables, corner, vcm=None):
     """Every OTA device at one corner, with the DC levels and headroom that follow.
 
     The tail and the sink mirror a reference whose drain the bias cell holds at the tail's
     drain voltage, so the tail carries its ratio of iref at every corner and the sink its
-    ratio corrected for its own drain voltage.
+    ratio corrected for its own drain voltage. vcm is the design's fixed level unless given.
     """
     nmos, pmos = _table(tables, NMOS, corner), _table(tables, PMOS, corner)
     pair, ota, amp = sizes["input_pair"], sizes["ota"], sizes["amp"]
-    vcm = sizes["design"]["vcm_v"]
+    if vcm is None:
+        vcm = sizes["design"]["vcm_v"]
     vdd = corner["vdd"]
     iref = sizes["design"]["iref_ua"]
     tail_ratio, sink_ratio = ratios(sizes)
@@ -105,7 +117,8 @@ def operating_points(sizes, tables, corner):
     ops = {
         "pair": ops_pair,
         "load": load,
-        "stage2": _device(pmos, ota["stage2"]["l_um"], ota["stage2"]["w_um"], sink_ua, vds=local - vcm),
+        "stage2": _device(pmos, ota["stage2"]["l_um"], ota["stage2"]["w_um"], sink_ua,
+                          vds=min(local - vcm, STAGE2_VDS_MOST_V)),
         "sink": _device(nmos, ota["sink"]["l_um"], ota["sink"]["w_um"], sink_ua, vds=vcm),
         "tail": _device(nmos, ota["tail"]["l_um"], ota["tail"]["w_um"], tail_ua, vds=vtail),
         "reference": _device(nmos, reference["l_um"], reference["w_um"], iref, vds=vtail),
@@ -155,9 +168,9 @@ def diode_point(sizes, diode, corner):
     return detector.operating_point(diode, sizes["detector"]["bias_ua"] * 1e-6, corner["temp"])
 
 
-def amplifier(sizes, tables, corner, diode):
+def amplifier(sizes, tables, corner, diode, vcm=None):
     """The amplifier's figures at one corner, with its noise by contributor."""
-    ops, levels = operating_points(sizes, tables, corner)
+    ops, levels = operating_points(sizes, tables, corner, vcm)
     values = plan(sizes, corner, diode)
     temp = corner["temp"]
     total, parts = equations.noise(values, ops, temp)
@@ -199,11 +212,17 @@ def pair_bench(sizes, tables, corner):
     }
 
 
-def all_corners(sizes, tables, corners, diode):
-    """Figures by corner, with the details behind them."""
+def all_corners(sizes, tables, corners, diode, at_bias_cell=True):
+    """Figures by corner, with the details behind them.
+
+    The sign-off's testbenches take vcm from the bias cell, so by default the amplifier is
+    predicted at the cell's vcm of each corner. The channel study holds vcm at the design's
+    fixed level, and its predictions are asked for without the cell.
+    """
     result = {}
     for corner in corners:
-        figures, details, _ = amplifier(sizes, tables, corner, diode)
+        vcm = bias_vcm(sizes, corner) if at_bias_cell else None
+        figures, details, _ = amplifier(sizes, tables, corner, diode, vcm)
         figures.update(pair_bench(sizes, tables, corner))
         result[corner["name"]] = {"figures": figures, "details": details}
     return result

@@ -262,9 +262,10 @@ def size(spec, tables=None, gmid_folder="build/gmid"):
     amp_sizing(sizes, tables, corners)
     wake_sizing(sizes, tables, corners)
     bias_sizing(sizes, tables, corners)
-    sizes["predictions"] = predict.all_corners(sizes, tables, corners, diode)
+    # at the fixed vcm of the channel study, which holds these to its own runs
+    sizes["predictions"] = predict.all_corners(sizes, tables, corners, diode, at_bias_cell=False)
     start = from_start(spec)
-    sizes["start_predictions"] = predict.all_corners(start, tables, corners, diode)
+    sizes["start_predictions"] = predict.all_corners(start, tables, corners, diode, at_bias_cell=False)
     sizes["detector_model"] = detector_figures(diode, spec)
     noise_limit = next(row["max"] for row in spec.rows if row["name"] == "noise")
     sizes["faults"] = {"input_pair_quarter": predict.quarter_pair(sizes, tables, corners, diode, noise_limit)}

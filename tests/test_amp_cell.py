@@ -225,7 +225,8 @@ def test_noise_groups_by_hand(tmp_path):
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    expected = {"noise_pair_nv": 1.0, "noise_rb_nv": 2.0, "noise_capacitors_nv": 0.2, "noise_other_nv": 0.5}
+    expected = {"noise_bias_nv": 1.0, "noise_pair_nv": 1.0, "noise_rb_nv": 2.0, "noise_capacitors_nv": 0.2,
+                "noise_other_nv": 0.5}
     assert printed == pytest.approx(expected, rel=1e-6)
 
 

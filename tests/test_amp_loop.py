@@ -74,21 +74,9 @@ def test_port_named_like_the_break_fails():
         loop.opened(text)
 
 
-# tail node for the held reference
-
-@pytest.mark.parametrize("name, tail", [("flat.spice", "xota_tail"), ("hierarchical.spice", "xota.tail")])
-def test_tail_node(name, tail):
-    assert loop.tail_node(case(name)) == tail
-
-
-def test_tail_node_missing_fails():
-    with pytest.raises(loop.LoopError, match="neither"):
-        loop.tail_node(case("flat.spice").replace("xota_tail", "tailnet"))
-
-
 # figures from the run
 
-LOG = "\n".join(f"{name} = {value}" for name, value in zip(loop.FIGURES, (0.001, 77.0, 66.5, 11.8, 12.1, 8.6)))
+LOG = "\n".join(f"{name} = {value}" for name, value in zip(loop.FIGURES, (0.52, 77.0, 66.5, 11.8, 12.1, 8.6)))
 
 
 def test_figures():
@@ -100,7 +88,7 @@ def test_figures():
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace("pm_rst_deg = 66.5\n", ""), "no pm_rst_deg"),
     (lambda text: text.replace("pm_deg = 77.0", "pm_deg = 7x"), "no number"),
-    (lambda text: "", "no hold_error_mv"),
+    (lambda text: "", "no vcm_v"),
 ])
 def test_bad_figures_fail(change, words):
     with pytest.raises(loop.LoopError, match=words):

@@ -53,6 +53,46 @@ def test_headroom_is_the_drain_less_source_less_vdsat(built):
     assert levels["vtail_v"] == pytest.approx(sizes["design"]["vcm_v"] - ops["pair"]["vgs_v"], abs=1e-3)
 
 
+# vcm
+
+def test_tail_sits_a_gate_source_voltage_under_the_given_vcm(built):
+    tables, sizes = built
+    corner = CORNERS["ss_hot"]
+    vcm = sizes["bias"]["corners"]["ss_hot"]["vcm_v"]
+    assert vcm != sizes["design"]["vcm_v"]
+    ops, levels = predict.operating_points(sizes, tables, corner, vcm)
+    assert levels["vtail_v"] == pytest.approx(vcm - ops["pair"]["vgs_v"], abs=1e-3)
+
+
+@pytest.mark.parametrize("at_bias_cell", [True, False])
+def test_predictions_take_the_bias_cell_s_vcm_or_the_fixed_one(built, at_bias_cell):
+    tables, sizes = built
+    corner = CORNERS["ff_hot"]
+    predicted = predict.all_corners(sizes, tables, [corner], DIODE, at_bias_cell=at_bias_cell)["ff_hot"]
+    vcm = sizes["bias"]["corners"]["ff_hot"]["vcm_v"] if at_bias_cell else sizes["design"]["vcm_v"]
+    _, levels = predict.operating_points(sizes, tables, corner, vcm)
+    assert predicted["details"]["vtail_v"] == levels["vtail_v"]
+
+
+def test_bias_cell_without_the_corner_fails(built):
+    tables, sizes = built
+    with pytest.raises(predict.PredictError, match="no vcm of the bias cell at tt_wet"):
+        predict.all_corners(sizes, tables, [dict(CORNERS["tt"], name="tt_wet")], DIODE)
+    unsized = {key: value for key, value in sizes.items() if key != "bias"}
+    with pytest.raises(predict.PredictError, match="no vcm of the bias cell at tt"):
+        predict.all_corners(unsized, tables, [CORNERS["tt"]], DIODE)
+
+
+# near 1.29 V of local supply at ff_hot, these put the drain just past the tables' edge and just inside it
+@pytest.mark.parametrize("vcm_v", [0.48, 0.51])
+def test_second_stage_drain_stays_inside_the_tables(built, vcm_v):
+    tables, sizes = built
+    corner = CORNERS["ff_hot"]
+    ops, levels = predict.operating_points(sizes, tables, corner, vcm_v)
+    local = corner["vdd"] - levels["header_drop_mv"] * 1e-3
+    assert ops["stage2"]["vds_v"] == pytest.approx(min(local - vcm_v, predict.STAGE2_VDS_MOST_V), abs=1e-9)
+
+
 def test_rows_read_back_through_compare(built, tmp_path):
     tables, sizes = built
     predicted = predict.all_corners(sizes, tables, LOADED.corners[:1], DIODE)

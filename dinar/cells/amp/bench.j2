@@ -18,36 +18,21 @@
 {{ found.text }}
 {%- endmacro %}
 
-{% macro reference(name) %}
-{% set device = sizes.ota.reference %}
-* tail bias of x{{ name }}
-i{{ name }}_reference 0 {{ name }}_bias dc {{ "%g" | format(sizes.design.iref_ua * 1e-6) }}
-v{{ name }}_shift {{ name }}_bias {{ name }}_drain dc 0
-x{{ name }}_reference {{ name }}_drain {{ name }}_bias 0 0 sg13_lv_nmos w={{ "%g" | format(device.w_um) }}u l={{ "%g" | format(device.l_um) }}u ng={{ device.fingers }}
+{% macro bias_cell(name="", supply="vdd", pd="low") %}
+{#
+  The nets of a named cell take its name as a prefix. Copies that are driven apart, as the
+  current and voltage injections of the loop, each get a cell of their own, because a shared vcm
+  and bias line couples one copy's signal into the other. In amp_loop at tt on the extracted
+  cells, one shared cell took the loop gain at 1 MHz from 8.85 to 5.20.
+#}
+{% set prefix = name ~ "_" if name else "" %}
+* bias cell{{ " of " ~ name if name }}, with the outside reference pushed into iref
+i{{ prefix }}iref 0 {{ prefix }}iref dc {{ "%g" | format(sizes.design.iref_ua * 1e-6) }}
+x{{ prefix }}bias {{ prefix }}iref {{ pd }} {{ prefix }}bias {{ prefix }}vcm {{ prefix }}rowbias {{ supply }} 0 bias
 {%- endmacro %}
 
-{% macro hold(names, tail="xota.tail", rounds=2) %}
-* Each reference starts diode-connected, which has one operating point, and its drain is then
-* moved to its copy's tail voltage by the source between its gate and drain. A loop that held
-* the drain directly would also settle with the tail and the reference in triode. Each round
-* leaves about a fifteenth of the error before it: in amp_match at tt with seed 1 on the extracted
-* amplifiers, 2.84 mV after one round and 0.18 mV after two.
-repeat {{ rounds }}
-  op
-{% for name in names %}
-  let shift = v({{ name }}_bias) - v(x{{ name }}.{{ tail }})
-  alter v{{ name }}_shift dc = $&shift
-{% endfor %}
-end
-
-* what is left between each reference's drain and its tail
-op
-let hold_error_mv = 0
-{% for name in names %}
-let error = abs(v({{ name }}_drain) - v(x{{ name }}.{{ tail }})) * 1e3
-if error > hold_error_mv
-  let hold_error_mv = error
-end
-{% endfor %}
-echo "hold_error_mv = $&hold_error_mv"
-{% endmacro %}
+{% macro print_vcm(net="vcm", plot="op1") %}
+* vcm as the bias cell gives it, from the operating point that the analysis kept
+let vcm_v = {{ plot }}.v({{ net }})
+echo "vcm_v = $&vcm_v"
+{%- endmacro %}

@@ -17,7 +17,7 @@ OTA = "ota"
 DECK = "loop.sp"
 OPENED_FILE = "opened.spice"
 SIZES = Path("build") / "sizes.yaml"
-FIGURES = ("hold_error_mv", "pm_deg", "pm_rst_deg", "crossing_mhz", "crossing_rst_mhz", "loop_gain_1mhz")
+FIGURES = ("vcm_v", "pm_deg", "pm_rst_deg", "crossing_mhz", "crossing_rst_mhz", "loop_gain_1mhz")
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
 
 
@@ -89,16 +89,6 @@ def opened(text):
     return "\n".join(result) + "\n", moved
 
 
-def tail_node(text):
-    """The tail of the OTA inside amp, as the netlist names it: hierarchical or flattened."""
-    lines = subcircuit(text, CELL)
-    if any(line.split()[-1:] == [OTA] for line in lines[1:-1] if line.lower().startswith("x")):
-        return "xota.tail"
-    if re.search(r"(?m)\sxota_tail(\s|$)", "\n".join(lines)):
-        return "xota_tail"
-    raise LoopError("amp holds neither an ota instance nor the net xota_tail")
-
-
 def figures(log):
     """The figures that the deck prints as 'name = number'."""
     found = {}
@@ -123,7 +113,7 @@ def main():
         loop, moved = opened(text)
         (folder / OPENED_FILE).write_text(f"* amp opened at the OTA's negative input, {moved} devices moved\n" + loop)
         render.render("amp/loop.sp.j2", folder / DECK, sizes=sizes, header=os.environ["SIGNOFF_HEADER"],
-                      netlist=str(netlist), opened=OPENED_FILE, tail=tail_node(text), bus_v=corner["bus_v"])
+                      netlist=str(netlist), opened=OPENED_FILE, bus_v=corner["bus_v"])
         found = figures(ngspice.run(folder, DECK))
     except (OSError, KeyError, LoopError, ngspice.NgspiceError) as error:
         print(f"amp_loop: {error}", file=sys.stderr)

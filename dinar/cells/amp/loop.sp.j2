@@ -2,39 +2,36 @@ amp_loop: loop phase margins of the readout amplifier, by double injection at th
 {% import "amp/bench.j2" as bench with context %}
 {% set design = sizes.design %}
 {% set cload = "%g" | format(design.cload_pf * 1e-12) %}
-{% set copies = ["voltage", "current", "voltage_rst", "current_rst"] %}
 .include {{ header }}
 .include {{ netlist }}
 .include {{ opened }}
 
-.option rshunt=1e12
+.option rshunt=1e12 keepopinfo
 
-* supplies, vcm and control levels
+* supplies and control levels
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
-vcm vcm 0 dc {{ "%g" | format(design.vcm_v) }}
 vlow low 0 dc 0
 vhigh high 0 dc {vdd}
 vquiet quiet 0 dc {{ "%g" | format(bus_v) }}
 {% for case, rstn in (("", "low"), ("_rst", "high")) %}
 
 * {{ "with rstn high" if case else "in operation" }}
-xvoltage{{ case }} quiet out_voltage{{ case }} vcm voltage{{ case }}_bias low low {{ rstn }} vdda vdd 0 n_voltage{{ case }} inn_voltage{{ case }} amp_loop
+{{ bench.bias_cell("voltage" ~ case) }}
+xvoltage{{ case }} quiet out_voltage{{ case }} voltage{{ case }}_vcm voltage{{ case }}_bias low low {{ rstn }} vdda vdd 0 n_voltage{{ case }} inn_voltage{{ case }} amp_loop
 cload_voltage{{ case }} out_voltage{{ case }} 0 {{ cload }}
 vinject_voltage{{ case }} inn_voltage{{ case }} n_voltage{{ case }} dc 0 ac 1
-{{ bench.reference("voltage" ~ case) }}
 
-xcurrent{{ case }} quiet out_current{{ case }} vcm current{{ case }}_bias low low {{ rstn }} vdda vdd 0 n_current{{ case }} inn_current{{ case }} amp_loop
+{{ bench.bias_cell("current" ~ case) }}
+xcurrent{{ case }} quiet out_current{{ case }} current{{ case }}_vcm current{{ case }}_bias low low {{ rstn }} vdda vdd 0 n_current{{ case }} inn_current{{ case }} amp_loop
 cload_current{{ case }} out_current{{ case }} 0 {{ cload }}
 vprobe_current{{ case }} inn_current{{ case }} n_current{{ case }} dc 0
 iinject_current{{ case }} 0 inn_current{{ case }} dc 0 ac 1
-{{ bench.reference("current" ~ case) }}
 {% endfor %}
 
 .control
 set num_threads=1
 
-{{ bench.hold(copies, tail) }}
 ac dec 50 100k 300meg
 
 * Middlebrook's voltage and current ratios, combined into the loop gain
@@ -68,6 +65,8 @@ let loop_gain_1mhz = loop_signal
 {% for name in ("pm_deg", "pm_rst_deg", "crossing_mhz", "crossing_rst_mhz", "loop_gain_1mhz") %}
 echo "{{ name }} = $&{{ name }}"
 {% endfor %}
+
+{{ bench.print_vcm("voltage_vcm") }}
 quit
 .endc
 

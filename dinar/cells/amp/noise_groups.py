@@ -15,6 +15,7 @@ LINE = re.compile(r"^(\S+(?: \S+)*?) = (\S+)$")
 
 # by instance path, the first match wins
 GROUPS = (
+    ("bias", r"\.xbias\."),
     ("pair", r"\.xota\.xpair\."),
     ("load", r"\.xota\.xm[mx]\."),
     ("stage2", r"\.xota\.xms\."),
@@ -26,7 +27,6 @@ GROUPS = (
     ("header", r"\.xheader\."),
     ("switches", r"\.x(rstp|rstn|reset|pull)"),
     ("capacitors", r"\.x(cin|c1|c2|ota\.xcc)\."),
-    ("reference", r"_reference\."),
 )
 
 

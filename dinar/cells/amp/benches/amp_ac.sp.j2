@@ -2,14 +2,12 @@ amp_ac: gain and bandwidth from the detector of the readout amplifier
 {% import "amp/bench.j2" as bench with context %}
 {% set design, bus = sizes.design, sizes.bus %}
 {% set cload = "%g" | format(design.cload_pf * 1e-12) %}
-{% set copies = ["gain", "band"] %}
 
-.option rshunt=1e12
+.option rshunt=1e12 keepopinfo
 
-* supplies, vcm and control levels
+* supplies and control levels
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
-vcm vcm 0 dc {{ "%g" | format(design.vcm_v) }}
 vlow low 0 dc 0
 
 * A deck knows its corner only by the temperature, so the bus level and the detector's
@@ -18,9 +16,9 @@ bbus bus_dc 0 v={{ bench.by_temperature("bus_v") }}
 
 * gain from the bus
 vbus bus bus_dc dc 0 ac 1
-xgain bus out_gain vcm gain_bias low low low vdda vdd 0 amp
+{{ bench.bias_cell("gain") }}
+xgain bus out_gain gain_vcm gain_bias low low low vdda vdd 0 amp
 cload_gain out_gain 0 {{ cload }}
-{{ bench.reference("gain") }}
 
 * bandwidth from the detector source through rj, the pixel switch and the bus ladder
 vdetector detector bus_dc dc 0 ac 1
@@ -33,14 +31,13 @@ rbus{{ section }} {{ near }} tap{{ section + 1 }} {{ "%g" | format(bus.r_ohm / b
 cbus{{ section }}_near {{ near }} 0 {{ "%g" | format(bus.c_pf * 1e-12 / bus.sections / 2) }}
 cbus{{ section }}_far tap{{ section + 1 }} 0 {{ "%g" | format(bus.c_pf * 1e-12 / bus.sections / 2) }}
 {% endfor %}
-xband bus_band out_band vcm band_bias low low low vdda vdd 0 amp
+{{ bench.bias_cell("band") }}
+xband bus_band out_band band_vcm band_bias low low low vdda vdd 0 amp
 cload_band out_band 0 {{ cload }}
-{{ bench.reference("band") }}
 
 .control
 set num_threads=1
 
-{{ bench.hold(copies) }}
 ac dec 50 10k 1g
 
 * gain at 1 MHz
@@ -59,6 +56,8 @@ let f3db_mhz = edge_hz / 1e6
 {% for name in ("gain_db", "f3db_mhz") %}
 echo "{{ name }} = $&{{ name }}"
 {% endfor %}
+
+{{ bench.print_vcm("gain_vcm") }}
 .endc
 
 .end
