@@ -28,7 +28,7 @@
 {% set prefix = name ~ "_" if name else "" %}
 * bias cell{{ " of " ~ name if name }}, with the outside reference pushed into iref
 i{{ prefix }}iref 0 {{ prefix }}iref dc {{ "%g" | format(sizes.design.iref_ua * 1e-6) }}
-x{{ prefix }}bias {{ prefix }}iref {{ pd }} {{ prefix }}bias {{ prefix }}vcm {{ prefix }}rowbias {{ supply }} 0 bias
+x{{ prefix }}bias {{ prefix }}iref {{ pd }} {{ prefix }}bias {{ prefix }}vcm {{ prefix }}rowbias {{ prefix }}sink {{ supply }} 0 bias
 {%- endmacro %}
 
 {% macro print_vcm(net="vcm", plot="op1") %}

@@ -22,6 +22,8 @@ set rows [list \
     [list diode nmos {{ mos(bias.diode) }} vss bias bias vss] \
     [list row_copy nmos {{ mos(bias.reference) }} vss row_tail bias vss] \
     [list row_cascode nmos {{ mos(bias.replica) }} row_tail row_drain vcm_copy vss] \
+    [list wake_copy nmos {{ mos(bias.reference) }} vss wake_tail bias vss] \
+    [list wake_cascode nmos {{ mos(bias.replica) }} wake_tail sink vcm_copy vss] \
     [list replica nmos {{ mos(bias.replica) }} tail replica replica vss] \
     [list level nmos {{ mos(bias.level) }} replica level level vss] \
     [list copy_follower nmos {{ mos(bias.copy_follower) }} vcm_copy vcm_supply level vss] \
@@ -44,9 +46,9 @@ set resistors [list \
     [list copy_load {{ rppd(bias.copy_load) }} vcm_copy vss]]
 set cc_side {{ "%g" | format(bias.cc.side_um) }}
 
-set trunk_nets {vss vdd pd pd_b iref bias vcm rowbias vcm_copy level replica tail reference row_tail \
-    row_drain follower_supply vcm_supply compensation}
-set pins {iref pd bias vcm rowbias vdd vss}
+set trunk_nets {vss vdd pd pd_b iref bias vcm rowbias sink vcm_copy level replica tail reference row_tail \
+    row_drain wake_tail follower_supply vcm_supply compensation}
+set pins {iref pd bias vcm rowbias sink vdd vss}
 
 # spaces between tap rings, the wider one between wells of other nets (NW.b1)
 set ring_space 1.0

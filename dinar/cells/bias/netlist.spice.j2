@@ -8,7 +8,7 @@ x{{ name }}{{ segment }} {{ one if loop.first else "%s%d" % (name, segment) }} {
 {%- endfor %}
 {%- endmacro %}
 {% set bias = sizes.bias %}
-.subckt bias iref pd bias vcm rowbias vdd vss
+.subckt bias iref pd bias vcm rowbias sink vdd vss
 
 * Held reference: iref runs through a replica of one input device into the 5/1 reference, so the
 * reference's drain sits where the amplifiers' tails sit, one gate-source voltage below vcm.
@@ -31,6 +31,11 @@ xcc compensation vss cap_cmim w={{ "%g" | format(bias.cc.side_um) }}u l={{ "%g" 
 {{ mos("xrow_diode", "row_drain", "rowbias", "vdd", "vdd", "pmos", bias.row_diode) }}
 {{ mos("xrow_link", "row_drain", "pd", "rowbias", "rowbias", "pmos", bias.link) }}
 {{ mos("xrow_pull", "rowbias", "pd_b", "vdd", "vdd", "pmos", bias.pull) }}
+
+* the wake's copy of iref, on a branch of its own and cascoded like the reference, so that it
+* holds iref while the wake's ramp runs from vdd down to its tap
+{{ mos("xwake_copy", "wake_tail", "bias", "vss", "vss", "nmos", bias.reference) }}
+{{ mos("xwake_cascode", "sink", "vcm_copy", "wake_tail", "vss", "nmos", bias.replica) }}
 
 * vcm stack: source, the followers' diode, the replica and the resistor that sets the tails' drain
 {{ mos("xlevel_source", "level", "rowbias", "vdd", "vdd", "pmos", bias.row_diode) }}

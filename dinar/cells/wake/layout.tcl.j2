@@ -17,16 +17,29 @@ set delays [dict create \
 {% endfor %}
 ]
 
+# the ramp's plates, side by side, with a series of bars under each: the divider's upper and lower
+# bars and the second stage's load, {w l segments near far}
+set ramp_side {{ "%g" | format(circuit.ramp.cap.side_um) }}
+set ramp_units {{ circuit.ramp.cap.units }}
+set ramp_bars [list \
+{% for name, resistor, near, far in circuit.series %}
+    [list {{ "%g" | format(resistor.w_um) }} {{ "%g" | format(resistor.l_um) }} {{ resistor.segments }} {{ near }} {{ far }}] \
+{% endfor %}
+]
+
 # columns from the left, each an NMOS under the channel and a PMOS over it ("-" for none)
 set columns {
     {pd_inv_n pd_inv_p} {sp_inv_n sp_inv_p} {sp_buf_n sp_buf_p} {late_inv_n late_inv_p}
     {late_buf_n late_buf_p} {bypass_n bypass_p}
     {clear_pd_n clear_pd_p} {clear_rise_n clear_rise_p} {clear_rise_late_n clear_rise_late_p}
     {clear_fall_n clear_fall_p} {clear_fall_late_n clear_fall_late_p} {clear_inv_n clear_inv_p}
-    {- switch_p} {detector_p_n detector_p_p} {held_p_n held_p_p} {- keeper_p} {driver_p_n driver_p_p}
+    {release switch_p} {mirror_in tail} {mirror_out pair_tap} {stage pair_ramp} {above_clamp load_switch}
+    {level_inv_n level_inv_p} {level_buf_n level_buf_p} {arm_clear_n arm_clear_p} {arm_keep_n arm_keep_p}
+    {keep_armed_n keep_armed_p} {keep_pd_n keep_pd_p} {fire_clear_n fire_clear_p} {fire_armed_n fire_armed_p}
+    {fire_above_n fire_above_p} {fire_early_n fire_early_p} {held_p_n held_p_p} {driver_p_n driver_p_p}
     {- switch_n} {detector_n_n detector_n_p} {held_n_n held_n_p} {- keeper_n} {driver_n_n driver_n_p}
 }
-set ports {pd sp rstp rstn vdd vss}
+set ports {pd sp sink rowbias rstp rstn vdd vss}
 
 # Every net but the supplies has a Metal2 track in the channel between the rows, and every
 # terminal reaches its net's track on a Metal3 lane of its own column.
@@ -42,6 +55,7 @@ set gate_offset 0.15
 set diff_offset 0.07
 # diffusion via pads a little taller than square, for the Metal1 area (M1.d)
 set pad_height 0.34
+set source_drop 0.6
 # Metal1 from a source column to its ring
 set diff_reach 0.15
 # where a transistor is first generated, clear of the rest, to read its contacts back
@@ -134,7 +148,7 @@ proc device {name x gate_y} {
 }
 
 # the nets of a column, split into those whose lanes run left of its diffusion (gates, then
-# sources) and right of it (drains)
+# sources) and right of it (drains); a net that is both, as in a diode, gets a lane on each side
 proc column_nets {names} {
     set left {}
     set right {}
@@ -148,9 +162,6 @@ proc column_nets {names} {
     }
     foreach name $names {
         set net [device_of $name drain]
-        if {$net in $left} {
-            error "$name: $net is a drain and a gate or source in one column"
-        }
         if {$net ni $right} {
             lappend right $net
         }
@@ -190,6 +201,30 @@ dict for {name delay} $delays {
     lappend keep_out $near_x $far_x $vss_x
     set plate_x [expr {$plate_x + $plate + $cap_space}]
 }
+
+# the ramp's plates: the ends of each divider series, then the top plates' drop beside the first
+# series and the bottom plates' vss tab at the right
+set ramp_pitch [expr {$ramp_side + 2 * $MIM_c + $MIM_b}]
+set ramp_x0 $plate_x
+set ramp_ends {}
+set k 0
+foreach bars $ramp_bars {
+    lassign $bars w l segments near far
+    set bars_x0 [expr {$ramp_x0 + $k * $ramp_pitch + $MIM_c + $bar_margin}]
+    set near_x [expr {$bars_x0 - $res_to_endcont}]
+    if {$segments % 2} {
+        set far_x [expr {$bars_x0 + $l + $res_to_endcont}]
+    } else {
+        set far_x [expr {$near_x + $end_jog}]
+    }
+    lappend ramp_ends [dict create bars_x0 $bars_x0 near_x $near_x far_x $far_x]
+    lappend keep_out $near_x $far_x
+    incr k
+}
+set ramp_x1 [expr {$ramp_x0 + $ramp_units * $ramp_pitch - $MIM_b}]
+set ramp_top_x [expr {[dict get [lindex $ramp_ends 0] far_x] + 2 * $end_jog}]
+set ramp_vss_x [expr {$ramp_x1 - $vss_inset}]
+lappend keep_out $ramp_top_x $ramp_vss_x
 for {set i 0} {$i < [llength $ports]} {incr i} {
     lappend keep_out [expr {$pin_x0 + $i * $lane_pitch}]
 }
@@ -232,20 +267,22 @@ foreach pair $columns {
         }
         set cursor $past
     }
-    set lane_x [dict create]
+    set left_x [dict create]
     set i 0
     foreach net $left {
-        dict set lane_x $net [expr {$x0 - $lane_offset - $i * $lane_pitch}]
+        dict set left_x $net [expr {$x0 - $lane_offset - $i * $lane_pitch}]
         incr i
     }
+    set right_x [dict create]
     set i 0
     foreach net $right {
-        dict set lane_x $net [expr {$x0 + $width + $lane_offset + $i * $lane_pitch}]
+        dict set right_x $net [expr {$x0 + $width + $lane_offset + $i * $lane_pitch}]
         incr i
     }
     foreach name $names {
         set kind [device_of $name kind]
-        dict set placed $name [dict merge [device $name $x0 [dict get $gate_y $kind]] [dict create lane_x $lane_x]]
+        dict set placed $name [dict merge [device $name $x0 [dict get $gate_y $kind]] \
+            [dict create left_x $left_x right_x $right_x]]
     }
     set cursor [expr {$x1 + $column_space}]
 }
@@ -289,7 +326,7 @@ dict for {name found} $placed {
     set kind [device_of $name kind]
     set toward [expr {$kind eq "nmos" ? 1 : -1}]
     set columns [dict get $found columns]
-    set lane_x [dict get $found lane_x]
+    set lanes [dict create source [dict get $found left_x] gate [dict get $found left_x] drain [dict get $found right_x]]
     set diff_y [expr {[dict get $found diff_y] - $toward * $diff_offset}]
     set pad_top [expr {$diff_y + $toward * $pad_height / 2.0}]
     set gate_pad [expr {[dict get $found gate_y] - $toward * $contact_size / 2.0}]
@@ -309,18 +346,24 @@ dict for {name found} $placed {
             }
             continue
         }
-        set x [dict get $lane_x $net]
+        # Where both the source and the drain have several columns, their straps would overlap,
+        # so the source's strap runs lower on the fingers, away from the gate.
+        set y $diff_y
+        if {$role eq "source" && [device_of $name fingers] > 1} {
+            set y [expr {$diff_y - $toward * $source_drop}]
+        }
+        set x [dict get $lanes $role $net]
         foreach column $picked {
-            via $column $diff_y $via_size $pad_height via1
+            via $column $y $via_size $pad_height via1
         }
         set ends [concat $picked $x]
-        rect [tcl::mathfunc::min {*}$ends] [expr {$diff_y - $lane / 2.0}] [tcl::mathfunc::max {*}$ends] \
-            [expr {$diff_y + $lane / 2.0}] metal2
-        via $x $diff_y $lane $lane via2
-        reach $net $x $diff_y
+        rect [tcl::mathfunc::min {*}$ends] [expr {$y - $lane / 2.0}] [tcl::mathfunc::max {*}$ends] \
+            [expr {$y + $lane / 2.0}] metal2
+        via $x $y $lane $lane via2
+        reach $net $x $y
     }
     set net [device_of $name gate]
-    set x [dict get $lane_x $net]
+    set x [dict get $lanes gate $net]
     set y [expr {[dict get $found gate_y] + $toward * $gate_offset}]
     set finger [expr {[lindex $columns 0] + [dict get $found pitch] / 2.0}]
     via $finger $y $via_size $via_size via1
@@ -363,6 +406,34 @@ dict for {name delay} $delays {
     via_stack $vss_x $vss_tab_y 3 5
     reach vss $vss_x $vss_tab_y
 }
+
+# the ramp: its plates joined by the generator, a series of bars under each, the top plates down
+# to the ramp's drop and the bottom plates to vss
+cmim_array cap_ramp $ramp_side $ramp_units 1 $ramp_x0 $plate_y0
+set bars_y0 [expr {$plate_y0 + $MIM_c + $bar_margin}]
+set k 0
+foreach bars $ramp_bars ends $ramp_ends {
+    lassign $bars w l segments near far
+    lassign [rppd_series res_ramp$k $w $l $segments [dict get $ends bars_x0] $bars_y0 left] near_x near_y far_x far_y
+    via_stack $near_x $near_y 1 3
+    reach $near $near_x $near_y
+    if {$segments % 2 == 0} {
+        set jogged [dict get $ends far_x]
+        rect $far_x [expr {$far_y - $lane / 2.0}] [expr {$jogged + $stack_size / 2.0}] [expr {$far_y + $lane / 2.0}] metal1
+        set far_x $jogged
+    }
+    via_stack $far_x $far_y 1 3
+    reach $far $far_x $far_y
+    incr k
+}
+rect [expr {$ramp_top_x - $TM1_a / 2.0}] $top_y [expr {$ramp_top_x + $TM1_a / 2.0}] \
+    [expr {$plate_y0 + 2 * $MIM_c + $TM1_a}] metal6
+via_stack $ramp_top_x $top_y 3 6
+reach ramp $ramp_top_x $top_y
+rect [expr {$ramp_vss_x - $stack_size / 2.0}] $vss_tab_y [expr {$ramp_vss_x + $stack_size / 2.0}] \
+    [expr {$plate_y0 + $MIM_c}] metal5
+via_stack $ramp_vss_x $vss_tab_y 3 5
+reach vss $ramp_vss_x $vss_tab_y
 
 # pins at the channel's left end
 set i 0

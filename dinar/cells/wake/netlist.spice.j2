@@ -1,6 +1,6 @@
 * wake: rstp and rstn one-shot from the fall of pd and either edge of sp, from build/sizes.yaml
 {% import "wake/circuit.j2" as circuit with context %}
-.subckt wake pd sp rstp rstn vdd vss
+.subckt wake pd sp sink rowbias rstp rstn vdd vss
 {% for title, transistors, delay in circuit.groups %}
 
 * {{ title }}
@@ -18,4 +18,12 @@ xres_{{ name }}{{ segment }} {{ driven if loop.first else "%s_%d" % (node, segme
 xcap_{{ name }} {{ node }} vss cap_cmim w={{ "%g" | format(found.cap.side_um) }}u l={{ "%g" | format(found.cap.side_um) }}u m={{ found.cap.units }}
 {% endif %}
 {% endfor %}
+
+* the ramp's capacitor, the divider that sets its trip as a share of vdd, and the second stage's load
+{% for name, resistor, near, far in circuit.series %}
+{% for segment in range(resistor.segments) %}
+xres_{{ name }}{{ segment }} {{ near if loop.first else "%s_%d" % (name, segment) }} {{ far if loop.last else "%s_%d" % (name, segment + 1) }} vss rppd w={{ "%g" | format(resistor.w_um) }}u l={{ "%g" | format(resistor.l_um) }}u b=0
+{% endfor %}
+{% endfor %}
+xcap_ramp ramp vss cap_cmim w={{ "%g" | format(circuit.ramp.cap.side_um) }}u l={{ "%g" | format(circuit.ramp.cap.side_um) }}u m={{ circuit.ramp.cap.units }}
 .ends

@@ -12,8 +12,7 @@ PMOS = "sg13_lv_pmos"
 
 # the plan's timing
 RSTP_LEAST_US = 1.5
-RSTP_TYPICAL_MOST_US = 2.0
-RSTP_MOST_US = 2.3
+RSTP_LATE_US = 1.75
 GAP_LEAST_US = 0.3
 SP_PULSE_LEAST_US = 0.1
 # each least is aimed this much above, for the inverter delays and wiring the model leaves out
@@ -23,9 +22,10 @@ MARGIN = 0.02
 CLEAR_AIM_NS = 5.0
 
 # (w_um, l_um, fingers)
-# In power-down every inverter leaks through its off device, so the logic is narrow and its
-# PMOS a little longer than the minimum, where the lv PMOS leaks about a third as much.
-LOGIC = {"nmos": (0.3, 0.13, 1), "pmos": (0.6, 0.18, 1)}
+# In power-down every gate leaks through its off devices, so the logic is narrow and its PMOS
+# longer than the minimum: at ff_hot a 0.6 um lv PMOS leaks about 6 nA per um at 0.18 um and
+# under half that at 0.25 um. The lv NMOS leaks least at its minimum length.
+LOGIC = {"nmos": (0.3, 0.13, 1), "pmos": (0.6, 0.25, 1)}
 DRIVER = {"nmos": (1.0, 0.13, 1), "pmos": (2.0, 0.13, 1)}
 # The detector's NMOS is built of the kit's narrowest fingers, whose higher threshold puts the trip
 # nearer a fixed voltage than a fixed share of vdd. The delay then grows with the supply and the
@@ -42,6 +42,26 @@ SWITCH_MOST_UM = 20.0
 # wider switches are split into fingers, to keep the PMOS row low
 FINGER_MOST_UM = 2.5
 BYPASS_L_UM = 0.13
+
+# The ramp: the bias cell's cascoded copy of iref runs a cap_cmim down from vdd, and a comparator
+# fires rstp where it crosses a tap of an rppd divider across vdd. Its delay is C (1 - k) vdd / I,
+# and the kit pairs its large MIM corner with its low supply, so C vdd nearly cancels.
+DIVIDER_BARS = {"upper": 10, "lower": 6}
+DIVIDER_KOHM = 400.0
+RAMP_WINDOW_US = (RSTP_LEAST_US, RSTP_LATE_US)
+# A release after an sp edge is the clear pulse, the ramp, and the comparator with the inverters
+# after it; after pd the ramp waits instead for the bias line to rise, longest at ss_cold. With
+# COMPARE_US for the rest, 0.08 us, the five corners' releases in the extracted wake_pulse runs sat
+# evenly about the middle of the window.
+COMPARE_US = 0.08
+RAMP_SWITCH_MOST_UM = 100.0
+RELEASE = (1.0, 0.13, 1)
+# pd_inv_p feeds the divider, and its on-resistance sits above the bars
+FEED = (2.0, 0.25, 1)
+# comparator: a PMOS pair on a tail from the row-bias line, and a second stage with a resistor
+# load of LOAD_BARS divider bars
+COMPARATOR = {"pair": (8.0, 1.0, 2), "mirror": (2.0, 1.0, 1), "stage": (1.0, 0.5, 1)}
+LOAD_BARS = 16
 
 # Each delay resistor lies in bars under its own capacitor, so a capacitor is taken just large
 # enough to hold its resistor.
@@ -80,12 +100,12 @@ def wake(sizes, tables, corners):
 
     detector_load = gate_load(tables, corners, found["detector"], detector)
     logic_load = gate_load(tables, corners, found["logic"], logic)
-    found["rstp"] = delay(RSTP_LEAST_US * (1 + MARGIN), corners, discharge, detector_load, "rstp")
     found["rstn"] = delay(GAP_LEAST_US * (1 + MARGIN), corners, discharge, detector_load, "rstn")
     found["sp"] = delay(SP_PULSE_LEAST_US * (1 + MARGIN), corners, edge, logic_load, "sp")
-    for name in ("rstp", "rstn"):
-        found[name]["switch"] = clear_switch(tables, corners, found[name], detector_load, name)
+    found["rstn"]["switch"] = clear_switch(tables, corners, found["rstn"], detector_load, "rstn")
     found["sp"]["bypass"] = bypass(tables, corners, found["sp"], logic_load)
+    found["comparator"] = {name: device(size) for name, size in COMPARATOR.items()}
+    found["ramp"] = ramp(sizes["design"]["iref_ua"], tables, corners, found["sp"]["delay_us"])
     found["corners"] = timing(found, corners)
     check(found, corners)
 
@@ -183,11 +203,11 @@ def delay_us(cap, resistor, load, corner, factor):
     return ohms * node_farads(cap, resistor, load, corner) * factor(corner) * 1e6
 
 
-def narrowest(tables, corners, model, l_um, farads):
+def narrowest(tables, corners, model, l_um, farads, most_um=SWITCH_MOST_UM):
     """The narrowest device, split into fingers of at most FINGER_MOST_UM, whose on-resistance with
     farads[corner] keeps a time constant within CLEAR_AIM_NS at every corner; None if none does."""
     w_um = SWITCH_LEAST_UM
-    while w_um <= SWITCH_MOST_UM:
+    while w_um <= most_um:
         fingers = math.ceil(w_um / FINGER_MOST_UM - 1e-9)
         if round(w_um * 100) % fingers == 0:
             constants = {corner["name"]: tables[(model, corner["name"])].ron(l_um, w_um, corner["vdd"])
@@ -216,9 +236,82 @@ def clear_switch(tables, corners, found, load, name):
     return best
 
 
+def divider_share(found, tables, corner):
+    """The divider's tap as a share of vdd, with pd_inv_p's on-resistance above the bars."""
+    scale = kit.rppd_scale(corner)
+    upper = kit.rppd_ohms(found["upper"]) * scale
+    lower = kit.rppd_ohms(found["lower"]) * scale
+    feed = found["feed"]
+    ohms = tables[(PMOS, corner["name"])].ron(feed["l_um"], feed["w_um"], corner["vdd"])
+    return lower / (upper + lower + ohms)
+
+
+def ramp_us(farads, share, iref_ua, corner):
+    """Time for iref to run the ramp from vdd down to the tap."""
+    return farads * (1 - share) * corner["vdd"] / (iref_ua * 1e-6) * 1e6
+
+
+def ramp(iref_ua, tables, corners, pulse_us):
+    """The ramp's capacitor, its divider and its preset switch.
+
+    The capacitor is taken so that the fastest and the slowest corners' releases, the clear pulse
+    pulse_us, the ramp and COMPARE_US, sit evenly about the middle of the window. Both halves of
+    the divider have bars of one length, so its share does not move with the sheet resistance.
+    """
+    bars = sum(DIVIDER_BARS.values())
+    each = DIVIDER_KOHM * 1e3 / bars
+    found = {name: kit.rppd(each * count, RESISTOR_W_UM, count) for name, count in DIVIDER_BARS.items()}
+    found["load"] = kit.rppd(each * LOAD_BARS, RESISTOR_W_UM, LOAD_BARS)
+
+    found["feed"] = device(FEED)
+    shares = {corner["name"]: divider_share(found, tables, corner) for corner in corners}
+    per_pf = {corner["name"]: ramp_us(1e-12 * kit.cmim_scale(corner), shares[corner["name"]], iref_ua, corner)
+              for corner in corners}
+    middle = sum(RAMP_WINDOW_US) / 2
+    # the release at a corner is pulse + pf * per_pf + COMPARE_US; centre the extremes
+    pf = 1.0
+    for _ in range(20):
+        releases = [pulse_us[name] + pf * per_pf[name] + COMPARE_US for name in per_pf]
+        mean = pf * sum(per_pf.values()) / len(per_pf)
+        pf *= (middle - (min(releases) + max(releases)) / 2 + mean) / mean
+    cap = kit.cmim(pf)
+    farads = {corner["name"]: kit.cmim_pf(cap) * 1e-12 * kit.cmim_scale(corner) for corner in corners}
+    room = cap["side_um"] - 2 * BAR_MARGIN_UM
+    if cap["units"] < len(DIVIDER_BARS) + 1:
+        raise SizeError(f"wake: {cap['units']} ramp plates hold no load under their own plate")
+    for name in (*DIVIDER_BARS, "load"):
+        resistor = found[name]
+        if resistor["l_um"] > room or resistor["segments"] * (resistor["w_um"] + BAR_SPACE_UM) > room:
+            raise SizeError(f"wake: the {name} bars do not fit under a {cap['side_um']:g} um plate")
+    found["cap"] = cap
+    found["release"] = device(RELEASE)
+    found["switch"] = preset_switch(tables, corners, farads)
+    found["share"] = shares
+    found["delay_us"] = {corner["name"]: ramp_us(farads[corner["name"]], shares[corner["name"]], iref_ua, corner)
+                         for corner in corners}
+    return found
+
+
+def preset_switch(tables, corners, farads):
+    """switch_p, at the length that leaks least into the ramp while it runs."""
+    best = None
+    for l_um in SWITCH_LENGTHS_UM:
+        switch = narrowest(tables, corners, PMOS, l_um, farads, RAMP_SWITCH_MOST_UM)
+        if switch is None:
+            continue
+        switch["leak_ua"] = switch["w_um"] * max(float(tables[(PMOS, corner["name"])].curves[l_um].data["id_w"][0])
+                                                 for corner in corners)
+        if best is None or switch["leak_ua"] < best["leak_ua"]:
+            best = switch
+    if best is None:
+        raise SizeError(f"wake: no switch up to {RAMP_SWITCH_MOST_UM:g} um presets the ramp in {CLEAR_AIM_NS:g} ns")
+    return best
+
+
 def bypass(tables, corners, found, load):
-    """The transmission gate that holds the sp delay at sp while pd is high. Either device alone
-    must keep the time constant at the level it passes, since the other is then off."""
+    """The transmission gate that holds the sp delay at the complement of sp while pd is high.
+    Either device alone must keep the time constant at the level it passes, since the other is
+    then off."""
     farads = {corner["name"]: node_farads(found["cap"], found["res"], load, corner) for corner in corners}
     gate = {}
     for kind, model in (("nmos", NMOS), ("pmos", PMOS)):
@@ -229,31 +322,26 @@ def bypass(tables, corners, found, load):
 
 
 def timing(found, corners):
-    """The predicted delays at every corner, without the inverters' own few ns."""
+    """The predicted delays at every corner, without the inverters' own few ns. Every release of
+    rstp, after pd or an sp edge, is the clear pulse, the ramp and the comparator."""
     rows = {}
     for corner in corners:
         name = corner["name"]
-        share = found["trips"][name]["logic"]
-        crossings = (math.log(1 / (1 - share)), math.log(1 / share))
-        tau_us = found["sp"]["delay_us"][name] / min(crossings)
+        pulse = found["sp"]["delay_us"][name]
         rows[name] = {
-            "rstp_us": found["rstp"]["delay_us"][name],
+            "rstp_us": pulse + found["ramp"]["delay_us"][name] + COMPARE_US,
+            "ramp_us": found["ramp"]["delay_us"][name],
             "gap_us": found["rstn"]["delay_us"][name],
-            "sp_pulse_us": found["sp"]["delay_us"][name],
-            "rstp_after_sp_us": found["rstp"]["delay_us"][name] + tau_us * max(crossings),
-            "clear_ns": max([found[line]["switch"]["constant_ns"][name] for line in ("rstp", "rstn")]
+            "sp_pulse_us": pulse,
+            "clear_ns": max([found["rstn"]["switch"]["constant_ns"][name]]
                             + [gate["constant_ns"][name] for gate in found["sp"]["bypass"].values()]),
+            "preset_ns": found["ramp"]["switch"]["constant_ns"][name],
         }
     return rows
 
 
 def check(found, corners):
-    rows = found["corners"]
-    typical = next(corner["name"] for corner in corners if corner["process"] == "tt")
-    if rows[typical]["rstp_us"] > RSTP_TYPICAL_MOST_US:
-        raise SizeError(f"wake: rstp falls {rows[typical]['rstp_us']:.3f} us after pd at {typical}, "
-                        f"above {RSTP_TYPICAL_MOST_US:g} us")
-    for name, row in rows.items():
-        if row["rstp_after_sp_us"] > RSTP_MOST_US:
-            raise SizeError(f"wake: rstp falls {row['rstp_after_sp_us']:.3f} us after an sp edge at {name}, "
-                            f"above {RSTP_MOST_US:g} us")
+    for name, row in found["corners"].items():
+        if not RAMP_WINDOW_US[0] <= row["rstp_us"] <= RAMP_WINDOW_US[1]:
+            raise SizeError(f"wake: rstp falls {row['rstp_us']:.3f} us after its edge at {name}, "
+                            f"outside {RAMP_WINDOW_US[0]:g} to {RAMP_WINDOW_US[1]:g} us")

@@ -47,8 +47,8 @@ vpd pd 0 dc 0 pwl(0 {vdd} {{ c[0] }}u {vdd} {{ c[1] }}u 0 {{ c[2] }}u 0 {{ c[3] 
 vsp sp 0 dc {vdd}
 iref 0 iref dc {{ "%g" | format(design.iref_ua * 1e-6) }}
 
-xbias iref pd bias vcm rowbias vdd 0 bias
-xwake pd sp rstp rstn vdd 0 wake
+xbias iref pd bias vcm rowbias sink vdd 0 bias
+xwake pd sp sink rowbias rstp rstn vdd 0 wake
 
 * The bus noise has the density of the amplifier's noise budget, a little above what the noise
 * testbench measures at its worst corner: Gaussian levels held for the step, of

@@ -44,7 +44,10 @@ vrstn rstn 0 dc 0 pulse({vdd} 0 {{ pd_fall_us + rstp_us + rstn_us }}u 2n 2n 1 2)
 * reference current, pushed into iref
 iref 0 iref dc {{ "%g" | format(design.iref_ua * 1e-6) }}
 
-xbias iref pd bias vcm rowbias vdd 0 bias
+xbias iref pd bias vcm rowbias sink vdd 0 bias
+
+* the wake's ramp, held halfway down its run to the tap
+vsink sink 0 dc {vdd*{{ "%g" | format((1 + sizes.wake.ramp.share.tt) / 2) }}}
 
 * four amplifiers, their inputs held at the bus level of the corner
 bbus bus 0 v={{ bench.by_temperature("bus_v") }}
@@ -117,6 +120,8 @@ echo "tail_margin_mv = $&tail_margin_mv"
 echo "pair_margin_mv = $&pair_margin_mv"
 
 let row_ua = -i(vrow_supply) * 1e6
+let sink_ua = -i(vsink) * 1e6
+echo "sink_ua = $&sink_ua"
 let idd_ua = -i(vdd) * 1e6
 echo "row_ua = $&row_ua"
 echo "idd_ua = $&idd_ua"

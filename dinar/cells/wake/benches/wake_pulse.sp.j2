@@ -1,5 +1,5 @@
 wake_pulse: rstp and rstn after a power-down, after pd pulses and after sp edges
-{% set amp, design = sizes.amp, sizes.design %}
+{% set amp, design, ota, bias = sizes.amp, sizes.design, sizes.ota, sizes.bias %}
 {% macro mos(name, drain, gate, source, body, kind, device) -%}
 {{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} sg13_lv_{{ kind }} w={{ "%g" | format(device.w_um) }}u l={{ "%g" | format(device.l_um) }}u ng={{ device.fingers }}
 {%- endmacro %}
@@ -19,8 +19,9 @@ wake_pulse: rstp and rstn after a power-down, after pd pulses and after sp edges
 
 .option rshunt=1e12
 
-* supplies; the loads have their own, so that vdd carries the wake alone
+* supplies; the bias cell and the loads have their own, so that vdd carries the wake alone
 vdd vdd 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 vhalf half 0 {vdd/2}
 vcm vcm 0 dc {{ "%g" | format(design.vcm_v) }}
@@ -33,7 +34,24 @@ vpd pd 0 pwl(0 {vdd} 2u {vdd} {{ "%g" | format(2e-6 + edge) }} 0
 vsp sp 0 pwl(0 0 1.95u 0 {{ "%g" | format(1.95e-6 + edge) }} {vdd}
 + 18u {vdd} {{ "%g" | format(18e-6 + edge) }} 0 23u 0 {{ "%g" | format(23e-6 + edge) }} {vdd})
 
-xwake pd sp rstp rstn vdd 0 wake
+* the bias cell with the reference current, its copy into the ramp through a probe
+iref 0 iref dc {{ "%g" | format(design.iref_ua * 1e-6) }}
+xbias iref pd bias_line vcm_line rowbias copy vdd_bias 0 bias
+vcopy sink copy 0
+xwake pd sp sink rowbias rstp rstn vdd 0 wake
+
+* The copy's current is read in operating points at each supply, with the ramp held at the
+* middle of its run through 1 Ohm that the transient opens.
+vhold hold 0 dc 0
+vclose close 0 dc 0
+bhold sink hold i = v(close) * v(sink, hold)
+
+* the bias line carries the tails and sinks of four amplifiers, and rowbias four row sources
+{% for channel in range(4) %}
+{{ mos("xtail%d" % channel, "half", "bias_line", "0", "0", "nmos", ota.tail) }}
+{{ mos("xsink%d" % channel, "half", "bias_line", "0", "0", "nmos", ota.sink) }}
+{{ mos("xrow%d" % channel, "half", "rowbias", "vdd_load", "vdd_load", "pmos", bias.row_source) }}
+{% endfor %}
 
 * each line drives the reset gates of four amplifiers and the inverters of their complements
 {% for channel in range(4) %}
@@ -52,6 +70,34 @@ set num_threads=1
 op
 let idd_pd_ua = -i(vdd) * 1e6
 echo "idd_pd_ua = $&idd_pd_ua"
+let found = v(vdd)
+set nominal = $&found
+let found = v(vdd) / 2
+set middle = $&found
+
+* the copy at the low and the high supply, pd low and the ramp held halfway to the tap
+alter vpd dc = 0
+alter vclose dc = 1
+{% for name, supply in (("low", 1.08), ("high", 1.32)) %}
+{% for source in ("vdd", "vdd_bias", "vdd_load") %}
+alter {{ source }} dc = {{ supply }}
+{% endfor %}
+alter vhalf dc = {{ supply / 2 }}
+alter vhold dc = {{ "%g" | format(supply * (1 + sizes.wake.ramp.share.tt) / 2) }}
+op
+let found = i(vcopy) * 1e6
+set i_copy_{{ name }}_ua = $&found
+echo "i_copy_{{ name }}_ua = $i_copy_{{ name }}_ua"
+{% endfor %}
+let copy_spread = $i_copy_high_ua / $i_copy_low_ua
+echo "copy_spread = $&copy_spread"
+
+* back to the corner's supply, the hold opened
+{% for source in ("vdd", "vdd_bias", "vdd_load") %}
+alter {{ source }} dc = $nominal
+{% endfor %}
+alter vhalf dc = $middle
+alter vclose dc = 0
 
 tran 1n {{ "%g" | format(stop) }} 0 2n
 {% for name, start, source, began in releases %}
