@@ -218,19 +218,25 @@ def narrowest(tables, corners, model, l_um, farads, most_um=SWITCH_MOST_UM):
     return None
 
 
-def clear_switch(tables, corners, found, load, name):
-    """The PMOS that sets a delay node to vdd, at the length that leaks least into the node while the
-    delay runs."""
-    farads = {corner["name"]: node_farads(found["cap"], found["res"], load, corner) for corner in corners}
+def least_leaking(tables, corners, farads, most_um):
+    """Of the narrowest PMOS switch at each length, the one that leaks least; None if none is fast enough."""
     best = None
     for l_um in SWITCH_LENGTHS_UM:
-        switch = narrowest(tables, corners, PMOS, l_um, farads)
+        switch = narrowest(tables, corners, PMOS, l_um, farads, most_um)
         if switch is None:
             continue
         switch["leak_ua"] = switch["w_um"] * max(float(tables[(PMOS, corner["name"])].curves[l_um].data["id_w"][0])
                                                  for corner in corners)
         if best is None or switch["leak_ua"] < best["leak_ua"]:
             best = switch
+    return best
+
+
+def clear_switch(tables, corners, found, load, name):
+    """The PMOS that sets a delay node to vdd, at the length that leaks least into the node while the
+    delay runs."""
+    farads = {corner["name"]: node_farads(found["cap"], found["res"], load, corner) for corner in corners}
+    best = least_leaking(tables, corners, farads, SWITCH_MOST_UM)
     if best is None:
         raise SizeError(f"wake: no clear switch up to {SWITCH_MOST_UM:g} um sets the {name} node in {CLEAR_AIM_NS:g} ns")
     return best
@@ -294,15 +300,7 @@ def ramp(iref_ua, tables, corners, pulse_us):
 
 def preset_switch(tables, corners, farads):
     """switch_p, at the length that leaks least into the ramp while it runs."""
-    best = None
-    for l_um in SWITCH_LENGTHS_UM:
-        switch = narrowest(tables, corners, PMOS, l_um, farads, RAMP_SWITCH_MOST_UM)
-        if switch is None:
-            continue
-        switch["leak_ua"] = switch["w_um"] * max(float(tables[(PMOS, corner["name"])].curves[l_um].data["id_w"][0])
-                                                 for corner in corners)
-        if best is None or switch["leak_ua"] < best["leak_ua"]:
-            best = switch
+    best = least_leaking(tables, corners, farads, RAMP_SWITCH_MOST_UM)
     if best is None:
         raise SizeError(f"wake: no switch up to {RAMP_SWITCH_MOST_UM:g} um presets the ramp in {CLEAR_AIM_NS:g} ns")
     return best
