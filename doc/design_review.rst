@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The readout plan went through three reviews. The first, the design review of the readout plan, gave eleven findings. The second, an issue filed against the plan, gave three cases about the release from power-down, numbered here as second review cases 1 to 3. The third, the review of the revised plan in the same design review, gave eight findings, numbered 12 to 19 there and here. The table keeps each of them with its failing case, its severity, the fix that the design carries or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and gives the key that stands for it in the pending list.
+The readout plan went through four reviews. The first, the design review of the readout plan, gave eleven findings. The second, an issue filed against the plan, gave three cases about the release from power-down, numbered here as second review cases 1 to 3. The third, the review of the revised plan in the same design review, gave eight findings, numbered 12 to 19 there and here. The fourth, the review after the amplifier was signed off, gave fifteen findings, numbered 20 to 34. The table keeps each of them with its failing case, its severity, the fix that the design carries or the reason for none, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and gives the key that stands for it in the pending list.
 
 The figures for second review cases 1 to 3 come from two behavioural studies, both run by ``python3 studies/run.py``. The release study uses the deck ``studies/release.sp`` and the wake study the deck ``studies/wake.sp``. Both are described in the row readout description, under the amplifier feedback network, the wake and the start-up testbench.
 
@@ -126,3 +126,78 @@ The measured figures of the amplifier come from the signoff run signoff/readout.
      - minor
      - The chain-ratio budget is 1.26 (readout architecture, Budgets).
      - Not built yet. The chain_noise rows need the readout's noise testbench, the row bias and the pixel (``readout:spec:chain_noise``, ``readout:spec:chain_noise_serial``).
+   * - 20
+     - The start-up figure was set by the measurement's window. A four-cycle window reported at its centre cannot pass before rstn falls plus 2 us, so with rstn near 2.4 us at ss_hot even a perfect amplifier reports 4.5 us. On the schematic at ss_hot the windows gave 4.75 us where the DC error of a noiseless run stays within 1% from 4.17 us, and on the extracted cells ss_hot sat at the 5.0 us limit.
+     - serious
+     - Two-cycle windows stepped by a quarter cycle, each with a constant, a slope, a sine and a cosine.
+     - The start-up measurement's tests (``tests/test_startup.py``) hold a noiseless recorded release at ss_hot, made by ``tests/cases/startup/noiseless/record.py``: the windowed figure of every release and channel must be no earlier than the time after which every point stays within the 1% bounds of the settled waveform, and no more than 1 us later. The row amp_startup at five corners on the extracted cells (readout description, Start-up results).
+   * - 21
+     - The wake's delay spread 1.31 times over the corners (rstp 1.55 us at ff_cold, 2.02 us at ss_hot), mostly because its inverter detector trips lower when hot, so rstn fell near 2.4 us at ss_hot.
+     - major
+     - rstp is timed by a cascoded copy of iref that runs a cap_cmim down from vdd to an rppd tap at about 0.37 of vdd, with a comparator, so its delay is C (1 - k) vdd / I, which the kit's corners hold within 1%.
+     - The wake_pulse testbench at five corners on the extracted wake and bias cell: rstp falls 1.526 to 1.731 us after pd or an sp edge, a spread of 1.134, against 1.558 to 2.218 us before. The project's row wake_rstp_late (at most 1.75 us) and the wake's other rows, and the start-up row at five corners (readout description, Wake and Start-up results).
+   * - 22
+     - The amplifier's start-up testbench drives ideal buses, so the row bias's own release is missing. In power-down the bus sits at vss and must rise 0.15 to 0.39 V through Rx into Cfilt, and a bus still moving when rstp falls leaves its error on Cin.
+     - major
+     - The row bias's settling is to end before rstp falls, and the readout's start-up testbench is to hold the row biases, the pixels and the diode models.
+     - Not built yet (``dinar:cell:row_bias``, ``readout:spec:startup``).
+   * - 23
+     - Extraction with capacitance only holds no resistance of the supply rails. Four amplifiers draw about 3.4 mA, and at ss_hot the header takes 37 of its 45 mV, so about 2.4 Ohm of shared rail would use the rest of the pair's headroom.
+     - major
+     - The readout is to be extracted with resistance and its rails drawn for at most 5 mV of drop.
+     - Not built yet (``dinar:cell:readout``).
+   * - 24
+     - The noise testbench had ideal references and no AM-I. AM-I's 0.9 nV/rtHz share would take the worst corner from 4.17 to about 4.27 nV/rtHz, and the bias cell's lines are shared by the four amplifiers, so their noise does not fall in serial mode.
+     - major
+     - The amplifier's testbenches take vcm and the tail bias from the real bias cell. AM-I and the readout's noise testbench, with dinar's serial drop that counts the shared parts apart, are still to come.
+     - Partly built. ``amp_noise`` holds the bias cell, and ``dinar/cells/amp/noise_groups.py`` sums its devices as the group bias. AM-I and the readout's noise testbench are not built yet (``dinar:cell:amux_in``, ``readout:spec:noise``).
+   * - 25
+     - A spec with another detector went through ``dinar size`` with the row bias still at five times iref and no warning, ``dinar compare`` matched pending rows by figure and corner alone, and five bandwidth predictions missed the extracted amplifier by more than 1 dB.
+     - serious
+     - Every detector figure is to come from the spec, one spec through the whole make, listed misses that carry their figures, and predictions of the extracted cells.
+     - Not built yet. The five bandwidth misses stand in the pending list (``dinar:compare:amp_ac.f3db_mhz:*``).
+   * - 26
+     - CI measured 82 core-minutes and 51 minutes of wall time on 2 cores with only the amplifier's testbenches, because the planted fault in the wake ran five 30 us transients in a row on one core.
+     - serious
+     - A faulted start-up run in which rstp has not fallen 4 us after pd ends there. The stand-ins amp_startup and amp_match are to give way to the readout's rows once those exist.
+     - The faulted start-up run under pd_release_open stops at 5.004 us and prints 14 us for every output. At tt it took 25 s of ngspice against about 130 s for a full run (``signoff sim signoff/readout.toml amp_startup --corner tt`` on a copy with the patch, rebuilt by ``make layouts``). .ci/run prints each stage's time (readout description, Start-up results).
+   * - 27
+     - A fit of a constant, a sine and a cosine reads a DC still decaying with Rf C2 as amplitude, and on quarter-cycle steps it lines up with the tone on every second window. A test that only forbids early figures would not notice.
+     - serious
+     - Each fit carries a slope term, and the noiseless recorded release bounds the windowed figure from both sides.
+     - The fits of ``dinar/startup.py`` carry a slope, and the noiseless recorded release in ``tests/test_startup.py`` holds the windowed figure between the sample-by-sample figure and 1 us after it.
+   * - 28
+     - A run that ends early and prints its own length prints about 3 us after pd and passes the 5 us row, so the planted fault in the wake and any wake that never releases would pass.
+     - serious
+     - An unsettled or dead release prints its scheduled length (14 us), never the time at which the run stopped.
+     - ``tests/test_startup.py`` cuts a run 4 us after pd and holds that its figure, the scheduled 14 us, fails the row amp_startup as the sign-off configuration gives it. The faults check of the sign-off runs pd_release_open on the row at five corners.
+   * - 29
+     - With the whole chain's noise on the bus (about 10.6 nV/rtHz at ss_hot), a two-cycle fit of the tone scatters by 0.27 to 0.31%, and in a model of eight releases per corner 3.5 to 17.5% of corner runs reported a settled release late.
+     - major
+     - The settled response to the bench's own recorded noise, filtered by an ac sweep at the final operating point, is subtracted before the fits.
+     - ``tests/test_startup.py`` holds noise alone at 10.6 nV/rtHz at the bus through a transfer with Rb Cin's high pass and a 10 MHz pole, judged settled from the first window. The subtraction takes the amplitude scatter there from 0.24% to under 0.001%. In the five start-up runs on the extracted cells, the late windows' amplitude scatter fell from 0.04 to 0.22% rms to 0.006 to 0.13% rms (readout description, Start-up testbench).
+   * - 30
+     - A plain mirror's copy of iref ran 13.3 uA at ff_cold and 10.8 uA at ss_cold, so an iref ramp into cap_cmim spread 1.23 times, and the four tails on a shared line slowed it by 0.15 to 0.18 us more.
+     - major
+     - The copy is cascoded, on a branch of the bias cell's own (port sink) that no tail loads, and the wake testbench prints its current at 1.08 and 1.32 V.
+     - The wake_pulse testbench prints i_copy_low_ua and i_copy_high_ua at each corner: 9.98 to 10.10 uA, moving by 1.003 to 1.004 times between the supplies (readout description, Wake).
+   * - 31
+     - In serial mode the selected bus carries four Cin while rstp holds them at vcm, and with one row current it needs 1.55 us at ss_cold to settle within 1 mV, so it is still about 4 mV off when rstp falls.
+     - major
+     - The bus is to be helped during rstp in serial mode, and the start-up testbench's second release is to be in serial mode.
+     - Not built yet (``dinar:cell:amux_in``, ``readout:spec:startup``).
+   * - 32
+     - The plan's own measured column of the CI budget added up to 102 of 100 core-minutes, and each fault entry rebuilds and extracts the readout with resistance before it runs.
+     - major
+     - The faulted start-up run ends at 4 us after pd, and a fault moves to the readout's row rather than gaining an entry.
+     - The same faulted run as for finding 26. The readout's rows and its fault entries are not built yet (``readout:spec:startup``).
+   * - 33
+     - A listed miss re-checked to 0.1 dB fails on a one-window move of a settling time, and a prediction that reads wiring from the previous build differs between CI's clean build and a working tree.
+     - minor
+     - Figures read on a grid are to be re-checked to one step, and predictions are to read only committed inputs.
+     - Not built yet. The listed misses stand under ``dinar:compare:`` in the pending list.
+   * - 34
+     - Extraction with capacitance only hides the wiring's resistance. With resistance the amplifier is 6 to 8% noisier (4.42 against 4.17 nV/rtHz at ff_hot) and 1.0 to 1.3 dB narrower, nearly all from a few wire pieces of 29 to 384 Ohm in vss and in p and n.
+     - major
+     - Small-signal and operating-point rows are to be judged on an extraction with resistance, and the low-noise path redrawn so that wiring adds at most 0.5 nV/rtHz.
+     - Not built yet. The amplifier's rows are still judged on the extraction with capacitance only.
