@@ -135,9 +135,10 @@ def test_check_passes_the_window_edges():
     sizing.check(corners_of(1.5, 1.75), [])
 
 
-def test_ramp_needs_a_current():
-    with pytest.raises(ZeroDivisionError):
-        sizing.ramp_us(20e-12, 0.375, 0.0, {"vdd": 1.2})
+@pytest.mark.parametrize("iref_ua", [0.0, -10.0])
+def test_ramp_needs_a_current(iref_ua):
+    with pytest.raises(SizeError, match="positive copy of iref"):
+        sizing.ramp_us(20e-12, 0.375, iref_ua, {"vdd": 1.2})
 
 
 def test_bench_prints_the_copy_at_both_supplies(bench):

@@ -254,6 +254,8 @@ def divider_share(found, tables, corner):
 
 def ramp_us(farads, share, iref_ua, corner):
     """Time for iref to run the ramp from vdd down to the tap."""
+    if iref_ua <= 0:
+        raise SizeError(f"wake: the ramp needs a positive copy of iref, not {iref_ua:g} uA")
     return farads * (1 - share) * corner["vdd"] / (iref_ua * 1e-6) * 1e6
 
 
