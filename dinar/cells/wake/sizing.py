@@ -45,7 +45,9 @@ BYPASS_L_UM = 0.13
 
 # The ramp: the bias cell's cascoded copy of iref runs a cap_cmim down from vdd, and a comparator
 # fires rstp where it crosses a tap of an rppd divider across vdd. Its delay is C (1 - k) vdd / I,
-# and the kit pairs its large MIM corner with its low supply, so C vdd nearly cancels.
+# and the specification's corners pair the kit's large MIM corner (wcs) with the low supply and the
+# small one (bcs) with the high, so C vdd nearly cancels at those corners. The kit's capacitor corner
+# does not follow the supply, and where the two are crossed the delay moves with C vdd.
 DIVIDER_BARS = {"upper": 10, "lower": 6}
 DIVIDER_KOHM = 400.0
 RAMP_WINDOW_US = (RSTP_LEAST_US, RSTP_LATE_US)
